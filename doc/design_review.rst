@@ -1,0 +1,189 @@
+Design review findings
+======================
+
+The plan of the QLMV cell was read against its requirements before any design
+work, and each finding was shown with a failing case. This table is the
+project's own record of those findings: what failed, what the plan does about
+it, and which test or run in this project carries the finding. Where the part
+that a finding concerns is not built yet, the part that will carry its test is
+named, and that part stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by
+   * - R1
+     - With each core gate tied to the opposite tank node through the coupling
+       PMOS, the coils short the pair at DC and 3 MHz, so each core is a DC
+       cross-coupled pair on the IF loads. A reduced I-channel deck showed
+       -434 ohm per side at 1 kHz and latched outputs 0.49 V apart.
+     - blocker
+     - Core gates are AC-coupled through cap_cmim after the coupling PMOS and
+       biased through rppd from their own bias node, with the high-pass corner
+       near 100 MHz or higher.
+     - Not built yet. The match bench's IF impedance run (positive real part
+       from 1 kHz to 100 MHz at every corner) and the start-up bench's IF offset
+       under 10 mV will carry it (plan:cell:qvco, plan:bench:match,
+       plan:bench:startup).
+   * - R2
+     - From the DC operating point the start-up capacitor is already charged,
+       so the cell rests at balance and no LO appears (3e-14 V after 1 us in a
+       modelled core).
+     - blocker
+     - Every LO bench sets the labelled start-up node SUCAP to 0 V by .ic and
+       waits out the start-up time. A bench with no LO fails.
+     - Not built yet (plan:cell:startup, plan:bench:tuning). The tank's own
+       tuning bench applies the same rule: it starts from an asymmetric
+       initial condition, and its frequency reader fails when no oscillation
+       is found (tests/test_study.py).
+   * - R3
+     - At about 30 core-seconds per us of transient, a 72-run search at full
+       bench length takes about 3 hours on 2 cores, far past CI's hour.
+     - blocker
+     - The budget is kept in core-seconds and measured. CI runs a short-form
+       search, and every transient is sized by step counts.
+     - Partly carried now: doc/design.rst records the core-seconds of one tank
+       bench run and of the whole signoff run. The search budget waits for
+       plan:step:size_ci.
+   * - R4
+     - With 5.7 pF per A node, 17.8 ohm at 1572 MHz sits in series with the
+       coil's 54 ohm, the tank sees 3.2 to 4.1 nH, the LO moves 10 % and the A
+       nodes carry LO into the PMOS loads.
+     - major
+     - About 20 to 25 pF per A node, counted in series with each coil in the
+       tank equation, and the IF pole budgeted in gain and phase.
+     - The tank carries the bypass (design/tank.toml, about 20 to 25 pF per
+       side), and the tank study runs with it. The hand-point test of the LO at
+       VTUNE 0 and 1.2 V waits for plan:step:hand, and the A-node LO amplitude
+       for plan:bench:conversion.
+   * - R5
+     - A 3 MHz current injected at the mixer outputs reaches the IF outputs at
+       only 0.74 to 0.82 of its value, so the planned 27.3 dB ends near 24.4 to
+       25.3 dB before the IF pole.
+     - major
+     - About 30 dB of ideal Gm R / pi (input Q near 2.5, IF load near
+       1.6 kohm per side), budgeted with transfer, pole and commutation losses.
+     - Not built yet: the hand point's predicted gain against the conversion
+       bench within 1 dB (plan:step:hand, plan:bench:conversion).
+   * - R6
+     - At ss and 85 C the saturation voltages leave 0.09 V for the IF swing,
+       M_b falls into triode and the 1:105 mirror gives 0.93 to 1.29 mA
+       instead of 2.1 mA.
+     - major
+     - DC margins become constraints at every corner, the core gates sit about
+       0.1 V above the tank DC, and the stack current comes from a replica of
+       M_b and one LNA device fed from IREF.
+     - Not built yet: the match bench's operating-point margins, held by the
+       search at every corner (plan:cell:lna, plan:bench:match,
+       plan:step:size).
+   * - R7
+     - With the varactor gate on the tank DC and 0.3 V of LO, the capacitance
+       is least near VTUNE 0.9 to 1.1 V and rises again by 1.2 V, so the LO
+       frequency folds back and the PLL would see its gain change sign.
+     - major
+     - Varactor gates are AC-coupled through cap_cmim and biased at VSS
+       through rppd, so the curve runs from the depletion dip into inversion.
+     - tests/test_tank_benches.py: the large-signal C-V of the tank's varactor
+       branch is monotonic over VTUNE 0 to 1.2 V at tt, slow and fast. The
+       tank study prints 25 points per run.
+   * - R8
+     - Signoff holds the own extracted netlist to at least half of Magic's
+       wiring capacitance, and the spirals hold 0.9 to 2.6 pF of TopMetal2.
+       Cutting the spirals out of the extraction loses all of it.
+     - major
+     - The extraction copy cuts each spiral once at its midpoint and labels
+       each half with its terminal's net; the inductor2 instances carry
+       oxide=0.
+     - make extract and the pex item of signoff run on the tank, with both
+       femtofarad figures in doc/design.rst.
+   * - R9
+     - An ideal 1572 MHz tank reads 5 MHz low at a 20 ps maximum step and
+       within 0.3 MHz at 5 ps, as large as the margin at the low end of the
+       tuning span.
+     - major
+     - Tuning benches run at a 5 ps maximum step; trim and record share one
+       step.
+     - tests/test_tank_benches.py: an LC-only deck at the tank bench's 5 ps
+       step reads within 1 MHz of 1/(2 pi sqrt(LC)).
+   * - R10
+     - Six turns, 10 um wide, 260 um outside is 8.3 nH by the modified Wheeler
+       formula, not 5.5 nH, and the 18 nH Lg carries 10 to 15 ohm that
+       Re Zin = gm Ls / Cgs leaves out.
+     - minor
+     - Geometries are quoted from the model, and the hand solver adds the coil
+       series resistance to Re Zin.
+     - tests/test_inductor.py (the 8.3 nH case and the second calculation
+       from the drawn segments). The Re Zin part waits for plan:step:hand.
+   * - R11
+     - The off start-up device draws -40 to -77 pA, which reads as a missing
+       unit prefix in uA and cannot be probed by name after extraction.
+     - minor
+     - The start-up circuit has its own supply port VDDS, fed through an
+       ammeter, printed as a magnitude and listed in as_printed.
+     - Not built yet (plan:cell:startup, plan:bench:startup).
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification. Each
+was checked against what is built so far; the verdict names the run or the part
+that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - #
+     - Case
+     - Verdict
+     - Carried by
+   * - S1
+     - The coils are coupled magnetically (k of about 0.01 to 0.02 at 30 um),
+       yet every inductor2 instance is isolated in every netlist, so LO
+       self-mixing into Lg and coupling between the I and Q tanks pass
+       unseen.
+     - Holds and is open. The tank's two coils are now computed against each
+       other with the partial-inductance sum of the inductor model (doc/design.rst,
+       Inductor model), but no netlist carries the coupling yet.
+     - The whole-cell layout and its benches (plan:step:layout,
+       plan:bench:conversion), where coil placement and winding sense must
+       cancel the coupling and the mutual inductances must enter the simulated
+       netlists.
+   * - S2
+     - Two cores coupled with one inversion have two quadrature modes, and the
+       plan never fixes whether I leads or lags Q. A phase figure read as
+       ||phase| - 90| passes both modes.
+     - Holds for the plan; the QVCO and its benches are not built yet.
+     - Rule for the QVCO and its benches: the cell's port table states which
+       IF output leads for RF above LO, phase_error_deg is computed from the
+       signed phase, and the start-up bench fails on the wrong LO sequence
+       after a real supply ramp (plan:cell:qvco, plan:bench:conversion,
+       plan:bench:startup).
+   * - S3
+     - With the LO trimmed by interpolation and a fixed 1 us FFT, a 100 kHz
+       trim error leaks the negative-frequency image into the 3 MHz bin and
+       moves the I and Q phases by up to 1.9 degrees; 16 kHz already swamps the
+       IM3 bins.
+     - Holds for the plan; the conversion and two-tone benches are not built
+       yet.
+     - Rule for those benches: the LO frequency is measured over the whole
+       record, DC, the IF tones and the IM3 products are fitted by least
+       squares at their actual frequencies, and a bench fails when the LO
+       drifts within the record or misses its trim tolerance
+       (plan:bench:conversion, plan:bench:twotone).
+   * - S4
+     - In the inductor model the substrate resistance is reached only through
+       the oxide capacitance, so with oxide=0 the extracted netlist's coils
+       lose their substrate loss while Magic's capacitors go straight to VSS.
+     - Holds; fixed in the own extraction.
+     - make extract returns each spiral half's own capacitance to VSS through
+       the model's substrate network, and a test compares the extracted coil's
+       Q with the schematic model at oxide=1 (doc/design.rst, Extraction).

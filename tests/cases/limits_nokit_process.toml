@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "odd"
+process = "xx"
+vdd = 1.2
+temp = 27
