@@ -1,7 +1,7 @@
 # eggstack: build, check and sign off the QLMV cells
 
-PYTHON ?= python3
-KLAYOUT ?= klayout
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -14,28 +14,34 @@ all: tank
 # main job: the tank from design point to study
 tank: netlist layout extract study
 
+# Python packages pinned in pyproject.toml
+$(VENV)/bin/python:
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+
 netlist: $(CELLS:%=cells/%.spice)
 
-cells/%.spice: design/%.toml eggstack/netlist.py eggstack/design.py
+cells/%.spice: design/%.toml eggstack/netlist.py eggstack/design.py | $(PYTHON)
 	$(PYTHON) -m eggstack.netlist design/$*.toml $@
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: design/%.toml layout/%.py
+build/gds/%.gds: design/%.toml layout/%.py | $(PYTHON)
 	$(PYTHON) -m eggstack.cli layout $*
 
 extract: $(CELLS:%=build/extract/%.spice)
 
-build/extract/%.spice: build/gds/%.gds eggstack/extract.py
+build/extract/%.spice: build/gds/%.gds cells/%.spice eggstack/extract.py eggstack/inductor.py \
+		extract/cut.py extract/extract.tcl models/inductor2.lib | $(PYTHON)
 	$(PYTHON) -m eggstack.extract $*
 
-study: netlist
+study: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.study
 
 signoff: netlist layout extract
 	signoff run signoff/qlmv.toml
 
-pytest:
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -rxX
 
 test: pytest netlist layout extract

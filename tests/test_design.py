@@ -114,3 +114,4 @@ def test_write_replaces_whole_file(tmp_path):
     shutil.copy(DESIGN, tmp_path / "tank.toml")
     write_tank(tmp_path / "tank.toml", out)
     assert out.read_text().startswith("* tank:")
+

@@ -1,0 +1,92 @@
+"""Core-seconds of the CI steps and of one bench run.
+
+Each step runs as a child process in turn; its cost is the CPU time of that
+child and everything it waited for, read from the kernel's child usage, so it
+does not move with other load on a shared machine the way wall time does. The
+table is printed and appended to runs/benchmark.csv with the commit and date.
+"""
+
+import csv
+import datetime
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from eggstack.errors import EggstackError
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "runs" / "benchmark.csv"
+FIELDS = ["date", "commit", "cores", "step", "core_seconds", "wall_seconds"]
+
+
+def steps(python):
+    return [
+        ("pytest", [python, "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
+        ("layout", [python, "-m", "eggstack.cli", "layout", "tank"]),
+        ("extract", [python, "-m", "eggstack.extract", "tank"]),
+        ("tank bench, tt, lscale 1", [python, "-m", "eggstack.study", "--one", "tt", "1.0"]),
+        ("signoff run", ["signoff", "run", "signoff/qlmv.toml"]),
+    ]
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(name, command):
+    before = children_seconds()
+    started = time.monotonic()
+    try:
+        process = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise EggstackError(command[0], f"not found on PATH (benchmark step {name})") from None
+    wall = time.monotonic() - started
+    core = children_seconds() - before
+    if process.returncode != 0:
+        raise EggstackError(command[0], f"benchmark step {name!r} failed with exit code {process.returncode}")
+    return core, wall
+
+
+def commit():
+    process = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if process.returncode != 0:
+        raise EggstackError(ROOT, "not a git checkout, so the run cannot be named")
+    return process.stdout.strip() + ("+changes" if dirty else "")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    chosen = set(argv)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    try:
+        name = commit()
+        rows = []
+        for step, command in steps(sys.executable):
+            if chosen and step.split(",")[0] not in chosen:
+                continue
+            core, wall = measure(step, command)
+            rows.append({"date": date, "commit": name, "cores": os.cpu_count(), "step": step,
+                         "core_seconds": f"{core:.1f}", "wall_seconds": f"{wall:.1f}"})
+            print(f"{step:28s} {core:9.1f} core-s {wall:8.1f} s wall", flush=True)
+    except EggstackError as error:
+        print(f"eggstack: {error}", file=sys.stderr)
+        return 1
+    RECORD.parent.mkdir(exist_ok=True)
+    new = not RECORD.exists()
+    with open(RECORD, "a", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=FIELDS)
+        if new:
+            writer.writeheader()
+        writer.writerows(rows)
+    print(f"appended {len(rows)} rows to {RECORD.relative_to(ROOT)} (run {date}, commit {name})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+import pytest
+
+from eggstack import benchmark, cli
+from eggstack.errors import EggstackError
+
+
+@pytest.mark.parametrize("command", ["hand", "size", "verify", "views"])
+def test_commands_not_built_exit_2_and_name_their_row(command, capsys):
+    assert cli.main([command]) == 2
+    assert f"plan:step:{command}" in capsys.readouterr().err
+
+
+def test_pending_list_names_every_command_not_built():
+    pending = (cli.ROOT / "signoff" / "pending").read_text()
+    for row in cli.NOT_BUILT.values():
+        assert row in pending
+
+
+def test_layout_of_unknown_cell_fails(capsys):
+    assert cli.main(["layout", "nosuchcell"]) == 1
+    assert "design/nosuchcell.toml" in capsys.readouterr().err
+
+
+def test_missing_tool_is_an_error(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(EggstackError, match="klayout: not found on PATH"):
+        cli.run_tool(["klayout", "-v"], "layout of tank")
+
+
+def test_failed_benchmark_step_is_an_error():
+    with pytest.raises(EggstackError, match="benchmark step 'false' failed"):
+        benchmark.measure("false", ["false"])
+
+
+def test_benchmark_counts_child_cpu_time():
+    core, wall = benchmark.measure("spin", ["python3", "-c", "sum(i * i for i in range(3_000_000))"])
+    assert core > 0.05
+    assert wall > 0

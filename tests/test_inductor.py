@@ -1,0 +1,344 @@
+import math
+
+import numpy
+import pytest
+
+from eggstack import inductor, spice
+from eggstack.errors import EggstackError
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+DRAWN = ROOT / "tests" / "fixtures" / "inductor2_w10_s2.1_d170_n4.json"
+RUNS = ROOT / "build" / "inductor"
+TANK = (10.0, 2.1, 170.0, 4)
+LO = 1.572e9
+
+
+# modified Wheeler formula
+
+def test_wheeler_gives_the_review_case_of_six_turns():
+    # six turns, 10 um wide, 260 um outside; d from the PCell's outer-diameter rule
+    inner = 260 - 2 * 6 * 10 - 2 * 5 * (2.1 + inductor.GRID_UM)
+    assert inductor.modified_wheeler(6, inner, 260) == pytest.approx(8.3e-9, rel=0.02)
+
+
+def test_tank_coil_is_about_five_and_a_half_nanohenry():
+    assert inductor.outer_diameter(*TANK) == pytest.approx(262.66)
+    assert inductor.wheeler_inductance(*TANK) == pytest.approx(5.5e-9, rel=0.03)
+
+
+def test_outer_diameter_matches_the_flow_notes_coil():
+    assert inductor.outer_diameter(10, 2.1, 176, 4) == pytest.approx(268.66)
+
+
+def test_more_turns_give_more_inductance_and_resistance():
+    small = (10, 2.1, 170, 3)
+    assert inductor.wheeler_inductance(*small) < inductor.wheeler_inductance(*TANK)
+    assert inductor.series_resistance(*small) < inductor.series_resistance(*TANK)
+
+
+# resistance, capacitance, substrate
+
+def test_skin_effect_raises_resistance_with_frequency():
+    dc = inductor.series_resistance(*TANK, 0)
+    assert inductor.series_resistance(*TANK, 1e3) == pytest.approx(dc, rel=1e-3)
+    assert dc < inductor.series_resistance(*TANK, 1e9) < inductor.series_resistance(*TANK, LO)
+    assert inductor.skin_factor(inductor.TM2_SHEET, inductor.TM2_THICK_UM, LO) == pytest.approx(1.79, abs=0.02)
+
+
+def test_dc_resistance_is_sheet_resistance_times_squares():
+    top2, top1, arrays = inductor.drawn_length(*TANK)
+    expected = (0.011 * top2 + 0.018 * top1) / 10 + arrays * 1.1 / 25
+    assert inductor.series_resistance(*TANK, 0) == pytest.approx(expected)
+
+
+def test_oxide_capacitance_follows_the_area():
+    top2, top1 = inductor.metal_area(*TANK)
+    per_um2_tm2 = inductor.EPS0 * 4.1 / 11.23e-6 * 1e-12
+    assert per_um2_tm2 * 1e18 == pytest.approx(3.233, rel=0.01)
+    assert inductor.oxide_capacitance(*TANK) > per_um2_tm2 * top2
+
+
+def test_substrate_network_time_constant_is_the_bulk_one():
+    resistance, capacitance = inductor.substrate_network(*TANK)
+    assert resistance * capacitance == pytest.approx(0.5 * 11.9 * inductor.EPS0)
+    small_r, small_c = inductor.substrate_network(10, 2.1, 170, 3)
+    assert small_r > resistance and small_c < capacitance
+
+
+def test_oxide_capacitance_lowers_q():
+    with_oxide = inductor.quality_factor(*TANK)
+    without = inductor.quality_factor(*TANK, oxide=0)
+    series = 2 * math.pi * LO * inductor.wheeler_inductance(*TANK) / inductor.series_resistance(*TANK)
+    assert without == pytest.approx(series)
+    assert with_oxide < without
+
+
+# geometry limits
+
+@pytest.mark.parametrize("geometry, message", [
+    ((10, 2.1, 170, 0), "turns must be a whole number"),
+    ((10, 2.1, 170, 0.99), "turns must be a whole number"),
+    ((10, 2.1, 170, 4.5), "turns must be a whole number"),
+    ((1.99, 2.1, 100, 1), "w 1.99 um is below the PCell minimum of 2.0 um"),
+    ((10, 2.09, 170, 4), "s 2.09 um is below the PCell minimum of 2.1 um"),
+    ((2, 2.1, 15.47, 1), "d 15.47 um is below the PCell minimum of 15.48 um"),
+    ((10, 2.1, 150.11, 4), "below 150.115 um, the least inner diameter the PCell draws"),
+    (("10u", 2.1, 170, 4), "w must be a finite number"),
+    ((10, None, 170, 4), "s must be a finite number"),
+    ((10, 2.1, float("nan"), 4), "d must be a finite number"),
+    ((10, 2.1, 170, True), "turns must be a finite number"),
+])
+def test_geometry_past_each_limit_fails(geometry, message):
+    with pytest.raises(EggstackError, match=message):
+        inductor.check_geometry(*geometry)
+
+
+@pytest.mark.parametrize("geometry", [
+    (10, 2.1, 170, 1), (10, 2.1, 170, 4.0), (2.0, 2.1, 100, 1), (10, 2.1, 170, 4),
+    (2, 2.1, 15.48, 1), (10, 2.1, 150.12, 4),
+])
+def test_geometry_just_inside_each_limit_passes(geometry):
+    inductor.check_geometry(*geometry)
+
+
+def test_model_functions_check_the_geometry():
+    with pytest.raises(EggstackError, match="w 1.5 um"):
+        inductor.substrate_network(1.5, 2.1, 170, 4)
+
+
+# drawn geometry from the PCell
+
+@pytest.fixture(scope="module")
+def drawn():
+    return inductor.read_drawn(DRAWN)
+
+
+def test_fixture_names_its_generator(drawn):
+    first = DRAWN.read_text().splitlines()[0]
+    assert "dump_inductor2.py" in first and "SG13_dev inductor2 PCell" in first
+    assert drawn["geometry"] == TANK
+
+
+def test_closed_forms_match_the_drawn_metal(drawn):
+    top2, top1 = inductor.metal_area(*TANK)
+    assert top2 == pytest.approx(drawn["TopMetal2"]["area_um2"], rel=0.01)
+    assert top1 == pytest.approx(drawn["TopMetal1"]["area_um2"], rel=0.01)
+    left, bottom, right, top = drawn["TopMetal2"]["bbox"]
+    assert right - left == pytest.approx(inductor.outer_diameter(*TANK), abs=0.02)
+    _, _, arrays = inductor.drawn_length(*TANK)
+    assert drawn["TopVia2"]["count"] == arrays * inductor.vias_per_array(10)
+
+
+def test_segments_reproduce_the_drawn_extent_and_area(drawn):
+    segments, layers = inductor.centre_segments(*TANK)
+    half = TANK[0] / 2
+    left, bottom, right, top = drawn["TopMetal2"]["bbox"]
+    metal = [index for index, layer in enumerate(layers) if layer != "TopVia2"]
+    x = segments[metal][:, :, 0]
+    y = segments[metal][:, :, 1]
+    assert x.min() - half == pytest.approx(left, rel=0.01)
+    assert x.max() + half == pytest.approx(right, rel=0.01)
+    assert y.max() + half == pytest.approx(top, rel=0.01)
+    lengths = numpy.linalg.norm(segments[:, 1] - segments[:, 0], axis=1)
+    path = {layer: sum(length for length, name in zip(lengths, layers) if name == layer)
+            for layer in ("TopMetal2", "TopMetal1")}
+    # each layer runs on w/2 past every via centre, and the pins start 1 um below their centre
+    w = TANK[0]
+    _, _, arrays = inductor.drawn_length(*TANK)
+    stubs = arrays * w * w / 2
+    assert path["TopMetal2"] * w + stubs == pytest.approx(drawn["TopMetal2"]["area_um2"], rel=0.01)
+    assert path["TopMetal1"] * w + stubs + 2 * w == pytest.approx(drawn["TopMetal1"]["area_um2"], rel=0.01)
+    top2, top1, _ = inductor.drawn_length(*TANK)
+    assert path["TopMetal2"] == pytest.approx(top2, rel=0.01)
+    assert path["TopMetal1"] == pytest.approx(top1, rel=0.01)
+
+
+def test_segments_form_one_path_between_the_pins(drawn):
+    segments, _ = inductor.centre_segments(*TANK)
+    joins = numpy.linalg.norm(segments[1:, 0] - segments[:-1, 1], axis=1)
+    assert joins.max() < 1e-9
+    pins = sorted(sum(x for x, _ in polygon) / len(polygon) for polygon in drawn["TopMetal1.pin"]["polygons"])
+    assert segments[0, 0, 0] == pytest.approx(pins[0], abs=0.02)
+    assert segments[-1, 1, 0] == pytest.approx(pins[1], abs=0.02)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.json", "cannot read the inductor dump"),
+    ("inductor2_no_generator.json", "first line does not name its generator"),
+    ("inductor2_garbled.json", "garbled inductor dump"),
+    ("inductor2_no_via_layer.json", "garbled inductor dump"),
+])
+def test_missing_or_garbled_dump_fails(name, message):
+    with pytest.raises(EggstackError, match=message):
+        inductor.read_drawn(CASES / name)
+
+
+# second calculation: partial inductances
+
+def test_partial_inductance_agrees_with_wheeler():
+    wheeler = inductor.wheeler_inductance(*TANK)
+    partial = inductor.partial_inductance(*TANK)
+    assert partial == pytest.approx(wheeler, rel=0.15)
+
+
+def test_partial_inductance_of_a_straight_bar_is_the_bar_formula():
+    segments = numpy.array([[[0.0, 0.0, 0.0], [100.0, 0.0, 0.0]]])
+    single = inductor.partial_inductance(10, 2.1, 170, 4, segments, ["TopMetal2"])
+    # Grover's long-bar form, ln(2l/(w+t)) + 1/2
+    grover = inductor.MU0 / (2 * math.pi) * 100e-6 * (math.log(200 / 13) + 0.5)
+    assert single == pytest.approx(grover, rel=0.03)
+
+
+def test_two_antiparallel_wires_have_less_inductance_than_parallel():
+    out_and_back = numpy.array([[[0.0, 0.0, 0.0], [100.0, 0.0, 0.0]], [[100.0, 20.0, 0.0], [0.0, 20.0, 0.0]]])
+    same_way = numpy.array([[[0.0, 0.0, 0.0], [100.0, 0.0, 0.0]], [[0.0, 20.0, 0.0], [100.0, 20.0, 0.0]]])
+    layers = ["TopMetal2", "TopMetal2"]
+    assert (inductor.partial_inductance(10, 2.1, 170, 4, out_and_back, layers)
+            < inductor.partial_inductance(10, 2.1, 170, 4, same_way, layers))
+
+
+# mutual inductance and coupling
+
+@pytest.fixture(scope="module")
+def coil():
+    segments, _ = inductor.centre_segments(*TANK, closed=True)
+    return segments
+
+
+def test_mutual_inductance_is_symmetric(coil):
+    shifted = inductor.placed(coil, (320.0, 40.0))
+    assert inductor.mutual_inductance(coil, shifted) == pytest.approx(inductor.mutual_inductance(shifted, coil))
+
+
+def test_coupling_is_the_same_on_either_side():
+    outer = inductor.outer_diameter(*TANK)
+    right = inductor.coupling_coefficient(*TANK, (0, 0), (outer + 30, 0))
+    left = inductor.coupling_coefficient(*TANK, (0, 0), (-outer - 30, 0))
+    assert right == pytest.approx(left, rel=1e-6)
+    further = inductor.coupling_coefficient(*TANK, (0, 0), (outer + 60, 0))
+    assert abs(further) < abs(right)
+
+
+def test_far_coils_follow_the_dipole_formula(coil):
+    distance = 3000.0
+    lead_x, lead_top = inductor._lead(10, 2.1, 4)
+    # centre-line octagons plus the loop the two leads close
+    area = sum(2 * (math.sqrt(2) - 1) * (170 + 10 + 2 * i * (10 + 2.1 + inductor.GRID_UM)) ** 2 for i in range(4))
+    area += 2 * lead_x * (lead_top - 5)
+    dipole = -inductor.MU0 * (area * 1e-12) ** 2 / (4 * math.pi * (distance * 1e-6) ** 3)
+    assert inductor.mutual_inductance(coil, inductor.placed(coil, (distance, 0))) == pytest.approx(dipole, rel=0.01)
+    assert abs(inductor.enclosed_area(coil)) == pytest.approx(area, rel=1e-6)
+
+
+# the model file in ngspice
+
+DECK = """inductor2 model against eggstack.inductor
+.include {lib}
+XA pa ma 0 inductor2 w=10u s=2.1u d=170u nr_r=4
+XB pb mb 0 inductor2 w=10u s=2.1u d=170u nr_r=4 fskin=1e6
+XC pc mc 0 inductor2 w=10u s=2.1u d=170u nr_r=4 oxide=0
+VPA pa 0 dc 0 ac 1
+VMA ma 0 dc 0
+VPB pb 0 dc 0 ac 1
+VMB mb 0 dc 0
+VPC pc 0 dc 0 ac 1
+VMC mc 0 dc 0
+.control
+ac lin 1 1e6 1e6
+let zb = 1/i(vmb)
+let r_low = real(zb)
+let l_low = imag(zb)/(2*pi*1e6)
+print r_low l_low
+{lo_block}
+alterparam lscale=0.9
+reset
+{lo_block_09}
+alterparam lscale=1.1
+reset
+{lo_block_11}
+.endc
+.end
+"""
+
+LO_BLOCK = """ac lin 1 1.572e9 1.572e9
+let za = 1/i(vma)
+let r_lo{tag} = real(za)
+let l_lo{tag} = imag(za)/(2*pi*1.572e9)
+let ya_re{tag} = real(-i(vpa))
+let ya_im{tag} = imag(-i(vpa))
+let yc_re{tag} = real(-i(vpc))
+let yc_im{tag} = imag(-i(vpc))
+print r_lo{tag} l_lo{tag} ya_re{tag} ya_im{tag} yc_re{tag} yc_im{tag}"""
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    deck = DECK.format(lib=spice.INDUCTOR_MODEL, lo_block=LO_BLOCK.format(tag=""),
+                       lo_block_09=LO_BLOCK.format(tag="_09"), lo_block_11=LO_BLOCK.format(tag="_11"))
+    expect = ["r_low", "l_low", "r_lo", "l_lo", "l_lo_09", "l_lo_11", "ya_re", "yc_re"]
+    return spice.run(deck, RUNS / "model", "model", expect=expect).figures
+
+
+def test_model_file_matches_python_at_low_frequency(ngspice):
+    assert ngspice["l_low"] == pytest.approx(inductor.wheeler_inductance(*TANK), rel=0.01)
+    assert ngspice["r_low"] == pytest.approx(inductor.series_resistance(*TANK, 1e6), rel=0.01)
+
+
+def test_model_file_matches_python_at_the_lo(ngspice):
+    model = inductor.pi_model(*TANK, LO)
+    assert ngspice["l_lo"] == pytest.approx(model["l"], rel=0.01)
+    assert ngspice["r_lo"] == pytest.approx(model["r"], rel=0.01)
+    y11, _ = inductor.admittance(model, LO)
+    assert ngspice["ya_re"] == pytest.approx(y11.real, rel=0.01)
+    assert ngspice["ya_im"] == pytest.approx(y11.imag, rel=0.01)
+
+
+def test_lscale_scales_only_the_inductance(ngspice):
+    assert ngspice["l_lo_09"] == pytest.approx(0.9 * ngspice["l_lo"], rel=1e-4)
+    assert ngspice["l_lo_11"] == pytest.approx(1.1 * ngspice["l_lo"], rel=1e-4)
+    assert ngspice["r_lo_09"] == pytest.approx(ngspice["r_lo"], rel=1e-6)
+
+
+def test_oxide_zero_leaves_the_series_branch(ngspice):
+    series = inductor.admittance(inductor.pi_model(*TANK, LO, oxide=0), LO)[0]
+    assert ngspice["yc_re"] == pytest.approx(series.real, rel=0.01)
+    assert ngspice["yc_im"] == pytest.approx(series.imag, rel=0.01)
+    # the oxide path adds loss at the LO
+    assert ngspice["ya_re"] > ngspice["yc_re"] * 1.05
+
+
+def test_model_file_resistance_follows_temperature():
+    deck = f"""inductor2 model at 85 C
+.include {spice.INDUCTOR_MODEL}
+.temp 85
+XA pa ma 0 inductor2 w=10u s=2.1u d=170u nr_r=4
+VPA pa 0 dc 0 ac 1
+VMA ma 0 dc 0
+.control
+ac lin 1 1e6 1e6
+let za = 1/i(vma)
+let r_hot = real(za)
+print r_hot
+.endc
+.end
+"""
+    hot = spice.run(deck, RUNS / "hot", "hot", expect=["r_hot"]).figures["r_hot"]
+    assert hot == pytest.approx(inductor.series_resistance(*TANK, LO, temperature=85), rel=0.01)
+    assert hot > 1.2 * inductor.series_resistance(*TANK, LO)
+
+
+def test_model_file_with_a_garbled_parameter_fails():
+    deck = f"""garbled inductor parameter
+.include {spice.INDUCTOR_MODEL}
+XA pa 0 0 inductor2 w=10u s=2.1u d=170u nr_r=four
+VPA pa 0 dc 0 ac 1
+.control
+ac lin 1 1e6 1e6
+print v(pa)
+.endc
+.end
+"""
+    with pytest.raises(EggstackError, match="ngspice failed"):
+        spice.run(deck, RUNS / "garbled", "garbled")

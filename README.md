@@ -1,0 +1,70 @@
+# eggstack
+
+eggstack sizes stacked current-reuse RF receiver cells on IHP SG13G2 with its
+1.2 V devices. Its first product is the quadrature LNA-mixer-VCO (QLMV) cell for
+GPS L1. The first block built is the QVCO's LC tank: two kit inductors, PMOS
+varactor banks and the A-node bypass, taken from a design point to a netlist, a
+layout, our own extracted netlist and sign-off.
+
+## Quick start
+
+On a fresh machine with the tools below, from a clone of this repository:
+
+    make tank
+
+The first make sets up build/venv with the Python packages pinned in
+`pyproject.toml`. `make tank` then writes the tank's netlist from `design/tank.toml`, draws its layout
+(build/gds/tank.gds), extracts it (build/extract/tank.spice) and prints the tank
+study: the LO frequency over VTUNE at every corner and inductance scale.
+
+The tests and sign-off run with
+
+    make test
+
+which runs pytest, builds the layout and the extraction, runs
+`signoff run signoff/qlmv.toml` and prints `signoff/pending`, the list of what
+is not met or not built yet.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with the kit's PSP models (OSDI) | every simulation |
+| KLayout 0.30 with the SG13_dev PCells | layout (`klayout -zz -r`) |
+| Magic 8.3 | our own RC extraction |
+| IHP SG13G2 open PDK under `PDK_ROOT` | models, PCells, DRC and LVS decks |
+| `signoff` | sign-off of the cells against `signoff/qlmv.limits.toml` |
+| Python 3.11 with the packages pinned in `pyproject.toml` | the tool itself |
+
+`signoff` is the project's sign-off command and must be on the PATH; the project
+does not ship it. Its last line is the verdict, and only `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason, so the cell is not signed off yet.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `eggstack layout [CELL]` | builds the GDS of a cell from its design point |
+| `eggstack extract [CELL]` | writes our own extracted netlist of a cell |
+| `eggstack study` | runs the tank tuning study at every corner and inductance scale |
+| `eggstack signoff` | builds what sign-off reads, runs `signoff run signoff/qlmv.toml` and returns its verdict |
+| `eggstack hand`, `size`, `verify`, `views` | not built yet; each exits with status 2 and names its row in `signoff/pending` |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `eggstack/` | the Python package |
+| `design/` | design points, one TOML file per cell |
+| `cells/` | schematic netlists written from the design points |
+| `models/inductor2.lib` | our lumped model of the kit's inductor2 |
+| `layout/` | KLayout Python scripts that draw the cells |
+| `extract/` | Magic scripts of our own extraction |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review table |
+| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
+
+Build output (GDS, extraction, raw files, logs) goes under `build/` and is never
+committed.
