@@ -454,6 +454,51 @@ def coupling_coefficient(w_um, s_um, d_um, turns, origin_a=(0.0, 0.0), origin_b=
     return mutual / own
 
 
+def oriented(segments, origin_um, rotation_deg=0, mirror=False):
+    """Segments of a PCell placed as KLayout places an instance: mirror about x, turn, then shift."""
+    result = numpy.array(segments, float)
+    if mirror:
+        result[..., 1] *= -1
+    angle = math.radians(rotation_deg)
+    x, y = result[..., 0].copy(), result[..., 1].copy()
+    result[..., 0] = x * math.cos(angle) - y * math.sin(angle) + origin_um[0]
+    result[..., 1] = x * math.sin(angle) + y * math.cos(angle) + origin_um[1]
+    return result
+
+
+def layout_couplings(sidecar):
+    """k of every pair of coils in a layout sidecar, each path taken from its left pin to its right pin.
+
+    A positive k means that currents entering both left pins add flux in each
+    other's coil.
+    """
+    try:
+        data = json.loads(open(sidecar).read())
+        coils = []
+        for entry in data["coils"]:
+            params = entry["params"]
+            geometry = tuple(float(str(params[key]).rstrip("u")) for key in ("w", "s", "d")) + (params["nr_r"],)
+            coils.append((entry["instance"], geometry, entry["origin_um"],
+                          entry.get("rotation_deg", 0), entry.get("mirror", False)))
+    except FileNotFoundError:
+        raise EggstackError(sidecar, "file not found") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise EggstackError(sidecar, f"not a layout sidecar with coils ({error!r})") from None
+
+    paths = {}
+    for name, geometry, origin, rotation, mirror in coils:
+        segments, layers = centre_segments(*geometry, closed=True)
+        own = partial_inductance(*geometry, segments, layers)
+        paths[name] = (oriented(segments, origin, rotation, mirror), own)
+    result = {}
+    names = sorted(paths)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            (path_a, own_a), (path_b, own_b) = paths[first], paths[second]
+            result[first, second] = mutual_inductance(path_a, path_b) / math.sqrt(own_a * own_b)
+    return result
+
+
 def enclosed_area(segments):
     """Signed area in um2 of the current path closed by a straight line between the terminals."""
     x0, y0 = segments[:, 0, 0], segments[:, 0, 1]
@@ -516,9 +561,14 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=LO_HZ, help="in Hz")
     parser.add_argument("--spacing", type=float, nargs="*", default=[],
                         help="edge spacings in um of a second coil placed beside the first, for k")
+    parser.add_argument("--layout", help="a layout sidecar (build/gds/CELL.json): k of every pair of its coils")
     arguments = parser.parse_args(argv)
     geometry = (arguments.w, arguments.s, arguments.d, arguments.turns)
     try:
+        if arguments.layout:
+            for (first, second), k in layout_couplings(arguments.layout).items():
+                print(f"k_{first}_{second} = {k:.6g}")
+            return 0
         sheet = datasheet(*geometry, arguments.frequency)
         for key, value in sheet.items():
             print(f"{key} = {value:.6g}")

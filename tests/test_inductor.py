@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy
@@ -342,3 +343,49 @@ print v(pa)
 """
     with pytest.raises(EggstackError, match="ngspice failed"):
         spice.run(deck, RUNS / "garbled", "garbled")
+
+
+# coupling of coils as a layout places them
+
+def sidecar(tmp_path, coils):
+    path = tmp_path / "cell.json"
+    entries = [{"instance": name, "origin_um": list(origin), "rotation_deg": rotation, "mirror": mirror,
+                "params": {"w": "10u", "s": "2.1u", "d": "170u", "nr_r": 4}}
+               for name, origin, rotation, mirror in coils]
+    path.write_text(json.dumps({"cell": "pair", "coils": entries}))
+    return path
+
+
+def test_layout_coupling_matches_side_by_side_coils(tmp_path):
+    outer = inductor.outer_diameter(10, 2.1, 170, 4)
+    origin = (outer + 30.0, 0.0)
+    path = sidecar(tmp_path, [("XA", (0.0, 0.0), 0, False), ("XB", origin, 0, False)])
+    k = inductor.layout_couplings(path)[("XA", "XB")]
+    assert k == pytest.approx(inductor.coupling_coefficient(10, 2.1, 170, 4, (0.0, 0.0), origin), rel=1e-9)
+
+
+def test_layout_coupling_does_not_change_when_the_pair_turns(tmp_path):
+    outer = inductor.outer_diameter(10, 2.1, 170, 4)
+    straight = sidecar(tmp_path, [("XA", (0.0, 0.0), 0, False), ("XB", (outer + 30.0, 0.0), 0, False)])
+    k_straight = inductor.layout_couplings(straight)[("XA", "XB")]
+    turned = sidecar(tmp_path, [("XA", (0.0, 0.0), 90, False), ("XB", (0.0, outer + 30.0), 90, False)])
+    assert inductor.layout_couplings(turned)[("XA", "XB")] == pytest.approx(k_straight, rel=1e-6)
+
+
+def test_placed_path_starts_on_the_left_pin_as_the_layout_draws_it():
+    segments, _ = inductor.centre_segments(10, 2.1, 170, 4)
+    turned = inductor.oriented(segments, (-166.6, 0.0), 90, False)
+    mirrored = inductor.oriented(segments, (166.6, 0.0), 90, True)
+    assert turned[0, 0, :2] == pytest.approx([-166.6, -26.11], abs=0.01)
+    assert mirrored[0, 0, :2] == pytest.approx([166.6, -26.11], abs=0.01)
+    assert mirrored[-1, 1, :2] == pytest.approx([166.6, 26.11], abs=0.01)
+
+
+def test_layout_coupling_missing_sidecar_fails(tmp_path):
+    with pytest.raises(EggstackError, match="nothere.json: file not found"):
+        inductor.layout_couplings(tmp_path / "nothere.json")
+
+
+def test_layout_coupling_garbled_sidecar_fails():
+    with pytest.raises(EggstackError, match="sidecar_garbled.json: not a layout sidecar with coils"):
+        inductor.layout_couplings(CASES / "sidecar_garbled.json")
