@@ -2,13 +2,14 @@
 
 Each run puts cells/tank.spice on the tuning bench, which steps VTUNE through
 25 values in one transient and prints the LO frequency and amplitude of each
-step. The runs go two at a time, each in its own folder under build/study/,
-and the span table goes to doc/fragments/study.rst. A step without
+step. The runs share the cores, one thread each, each in its own folder under build/study/,
+and the span table goes to doc/tank_span.rst. A step without
 oscillation, or a log line that cannot be read, fails its run.
 """
 
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -26,7 +27,7 @@ BENCHES = ROOT / "benches"
 DESIGN = ROOT / "design" / "tank.toml"
 CELL = ROOT / "cells" / "tank.spice"
 BUILD = ROOT / "build" / "study"
-FRAGMENT = ROOT / "doc" / "fragments" / "study.rst"
+FRAGMENT = ROOT / "doc" / "tank_span.rst"
 COMMAND = "python3 -m eggstack.study"
 
 STEPS = 25
@@ -35,7 +36,7 @@ PERIODS_MIN = 8
 CV_POINTS = 25
 CV_RESOLUTION = 1e-4
 CV_FOLD_LIMIT = 0.01
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = os.cpu_count() or 1
 
 STEP_LINE = re.compile(r"^\s*(vtune|amp|periods|f_mhz|c_ff)_(\d+)\s*=(.*)$")
 NO_OSCILLATION = re.compile(r"no oscillation at step (\d+)")
@@ -318,7 +319,16 @@ def table(results, low, high):
     return "\n".join(line.rstrip() for line in lines)
 
 
-def fragment(results, coil, low, high):
+def run_name():
+    import datetime
+
+    from eggstack.benchmark import commit
+
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"run of {date}, commit {commit()}"
+
+
+def fragment(results, coil, low, high, run="this run"):
     tank = load_tank(DESIGN)
     covered = all(t.f_low_mhz <= low and t.f_high_mhz >= high for t in results.values())
     seconds = [tuning.seconds for tuning in results.values()]
@@ -328,7 +338,7 @@ def fragment(results, coil, low, high):
         "Tank tuning span",
         "----------------",
         "",
-        f"The table was made by ``{COMMAND}``. Each row is one run of the tuning bench",
+        f"The table was made by ``{COMMAND}`` ({run}). Each row is one run of the tuning bench",
         f"(``benches/tank_tuning.sp``) on the tank of ``cells/tank.spice``, with every inductance",
         f"scaled by lscale. The rows lo_low and lo_high require the lowest frequency at or below",
         f"{low:.2f} MHz and the highest at or above {high:.2f} MHz.",
@@ -412,7 +422,7 @@ def main(argv=None):
     print(table(results, low, high))
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l_nh']:.3f}")
-    write_atomic(FRAGMENT, fragment(results, coil, low, high))
+    write_atomic(FRAGMENT, fragment(results, coil, low, high, run=run_name()))
     print(f"wrote {relative(FRAGMENT)}")
     missed = [key for key, t in results.items() if t.f_low_mhz > low or t.f_high_mhz < high]
     if missed:
