@@ -756,8 +756,9 @@ step.
 An 80 ns step leaves the bias of the varactor gates not quite settled in the
 steep part of the curve. On an earlier design point at tt, a 200 ns step moved
 the middle steps by up to 1.35 MHz and the first and last steps by less than
-0.1 MHz, so the span figures do not depend on it. One run costs 45 to 53 CPU
-seconds.
+0.1 MHz, so the span figures do not depend on it. One run cost 44 CPU seconds
+on its own in the benchmark run, and 47 to 66 with all nine runs of the study
+sharing the cores.
 
 Sizing
 ~~~~~~
@@ -818,8 +819,8 @@ date and commit, to ``runs/benchmark.csv``.
      - 33.7
      - 12.2
 
-The full tank study is nine bench runs, 433 CPU seconds in the study run above,
-and is not part of CI. On a 2-core machine CI's steps above take about 2.5
+The full tank study is nine bench runs, 548 CPU seconds in the study run of the
+span table, and is not part of CI. On a 2-core machine CI's steps above take about 2.5
 minutes, with about one more minute to set up the Python packages.
 
 Sign-off

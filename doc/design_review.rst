@@ -91,9 +91,14 @@ First review
      - major
      - Varactor gates are AC-coupled through cap_cmim and biased at VSS
        through rppd, so the curve runs from the depletion dip into inversion.
-     - tests/test_tank_benches.py: the large-signal C-V of the tank's varactor
-       branch is monotonic over VTUNE 0 to 1.2 V at tt, slow and fast. The
-       tank study prints 25 points per run.
+     - tests/test_tank_benches.py runs the large-signal C-V of the tank's
+       varactor branch at tt, slow and fast. The fold of the plan is gone, but
+       above VTUNE 1.0 V the curve flattens and falls by 0.02 % (tt) and
+       0.20 % (fast) by 1.2 V, so the strict rising test is a listed expected
+       failure at those corners, and a second test holds the fall under 1 %.
+       In the tank study the LO climbs back by up to 0.94 MHz over the last
+       steps, so the VCO gain still changes sign near the top of VTUNE. This
+       stays open for the QVCO (plan:cell:qvco, plan:bench:tuning).
    * - R8
      - Signoff holds the own extracted netlist to at least half of Magic's
        wiring capacitance, and the spirals hold 0.9 to 2.6 pF of TopMetal2.
@@ -150,9 +155,12 @@ that carries it.
        yet every inductor2 instance is isolated in every netlist, so LO
        self-mixing into Lg and coupling between the I and Q tanks pass
        unseen.
-     - Holds and is open. The tank's two coils are now computed against each
-       other with the partial-inductance sum of the inductor model (doc/design.rst,
-       Inductor model), but no netlist carries the coupling yet.
+     - Holds and is open. ``python3 -m eggstack.inductor --layout`` computes k
+       between every pair of drawn coils with the partial-inductance sum. Two
+       tank coils side by side at 30 um give k = -0.034, more than the case
+       assumed. In the tank as drawn the two coils are about 393 um apart and
+       give k = +0.0026, which moves the LO by about 0.13 %. No netlist
+       carries the coupling yet.
      - The whole-cell layout and its benches (plan:step:layout,
        plan:bench:conversion), where coil placement and winding sense must
        cancel the coupling and the mutual inductances must enter the simulated
