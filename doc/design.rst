@@ -757,7 +757,7 @@ An 80 ns step leaves the bias of the varactor gates not quite settled in the
 steep part of the curve. On an earlier design point at tt, a 200 ns step moved
 the middle steps by up to 1.35 MHz and the first and last steps by less than
 0.1 MHz, so the span figures do not depend on it. One run cost 44 CPU seconds
-on its own in the benchmark run, and 47 to 66 with all nine runs of the study
+on its own in the benchmark run, and 51 to 67 with all nine runs of the study
 sharing the cores.
 
 Sizing
