@@ -53,9 +53,15 @@ def tank_netlist(tank, source="design/tank.toml"):
     return "\n".join(lines)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
 def write_tank(design="design/tank.toml", out="cells/tank.spice"):
     tank = load_tank(design)
-    text = tank_netlist(tank, source=str(design))
+    source = Path(design).resolve()
+    if source.is_relative_to(ROOT):
+        source = source.relative_to(ROOT)
+    text = tank_netlist(tank, source=str(source))
     write_atomic(out, text)
     return Path(out)
 
