@@ -180,15 +180,19 @@ def _logical_lines(path, text):
     return lines
 
 
-def read_schematic(path, cell):
-    """Ports and inductor2 instances of the cell's schematic subcircuit."""
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise EggstackError(path, "file not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise EggstackError(path, f"cannot be read ({error})") from None
+
+
+def read_schematic(path, cell):
+    """Ports and inductor2 instances of the cell's schematic subcircuit."""
+    path = Path(path)
+    text = read_text(path)
     ports, inductors, inside = None, {}, False
     for number, line in _logical_lines(path, text):
         words = line.split()
@@ -326,12 +330,7 @@ def check_devices(netlist, ext_text):
 def read_magic_netlist(path, cell):
     """Devices, capacitors and resistors of an ext2spice netlist; anything unreadable fails."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise EggstackError(path, "file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EggstackError(path, f"cannot be read ({error})") from None
+    text = read_text(path)
     name, ports, ended = None, [], False
     devices, capacitors, resistors = [], [], []
     for number, line in _logical_lines(path, text):

@@ -6,7 +6,7 @@ from eggstack.design import load_tank
 from eggstack.errors import EggstackError
 from eggstack.netlist import main as netlist_main, tank_netlist, write_tank
 
-from conftest import ROOT
+from conftest import ROOT, with_values
 
 DESIGN = ROOT / "design" / "tank.toml"
 CASES = ROOT / "tests" / "cases"
@@ -21,18 +21,7 @@ def edited(tmp_path, old, new):
 
 
 def with_value(tmp_path, section, key, value):
-    """Copy of the design point with one key of one table set to value."""
-    lines = DESIGN.read_text().splitlines()
-    start = lines.index(f"[{section}]")
-    for number in range(start + 1, len(lines)):
-        if lines[number].split("=")[0].strip() == key:
-            lines[number] = f"{key} = {value}"
-            break
-    else:
-        raise AssertionError(f"[{section}] {key} not in the design point")
-    path = tmp_path / "tank.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return with_values(tmp_path, {(section, key): value})
 
 
 def test_design_point_loads():

@@ -5,28 +5,12 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, with_values
 from eggstack.design import load_tank
 
 DESIGN = ROOT / "design" / "tank.toml"
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "tank.py"
-
-
-def with_values(tmp_path, changes):
-    """Copy of the design point with some keys set: {(table, key): value}."""
-    lines = DESIGN.read_text().splitlines()
-    for (table, key), value in changes.items():
-        start = lines.index(f"[{table}]")
-        for number in range(start + 1, len(lines)):
-            if lines[number].split("=")[0].strip() == key:
-                lines[number] = f"{key} = {value}"
-                break
-        else:
-            raise AssertionError(f"[{table}] {key} not in the design point")
-    path = tmp_path / "tank.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def draw(design, out):
