@@ -67,6 +67,8 @@ VTUNE VTUNE 0 pwl(0 0 {tfirst} 0
 + {tfirst + 23*tstep + trise} {24*vstep})
 
 .control
+* keep only the nets the measurements read, so an extracted tank fits in memory
+save v(tp) v(tn) v(ap) v(an) v(vtune)
 tran 1p $&tstop 0 5p
 let vd = v(tp) - v(tn)
 .endc

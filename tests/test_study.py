@@ -245,3 +245,24 @@ def test_study_that_misses_the_band_exits_non_zero(monkeypatch, tmp_path, capsys
     assert study.main([]) == 1
     assert "misses the band at fast lscale 0.9" in capsys.readouterr().err
     assert "missed" in fragment.read_text()
+
+
+def test_extracted_cell_missing_fails(tmp_path):
+    with pytest.raises(EggstackError, match="run make extract first"):
+        study.extracted_cell(tmp_path / "tank.spice")
+
+
+def test_extracted_cell_without_tank_subcircuit_fails(tmp_path):
+    path = tmp_path / "tank.spice"
+    path.write_text(".subckt tank TP TN AP AN VSS\n.ends tank\n")
+    with pytest.raises(EggstackError, match="holds no subcircuit"):
+        study.extracted_cell(path)
+
+
+def test_fragment_names_the_extracted_netlist(monkeypatch):
+    steps = (study.Step(0.0, 0.4, 20, 1700.0), study.Step(1.2, 0.3, 18, 1500.0))
+    tuning = study.Tuning(steps, 1500.0, 1700.0, 60.0, (30.0, 40.0))
+    coil = {"coil_l_nh": 7.5, "coil_r_ohm": 9.0, "coil_q": 8.3}
+    text = study.fragment({("tt", 1.0): tuning}, coil, 1525.25, 1619.59, extracted=True)
+    assert "Tank tuning span after extraction" in text
+    assert "--extracted" in text and "build/extract/tank.spice" in text
