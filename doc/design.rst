@@ -651,8 +651,8 @@ gates at VSS, and a cap_cmim bypass from the A node to VSS.
      - one 60 x 60 um unit
      - 5.4 pF
    * - Varactor bank
-     - 3 units of w 100 um, l 0.5 um, 20 fingers (5 um each)
-     - 0.50 to 1.38 pF through the coupler, large signal
+     - 3 units of w 50 um, l 1 um, 10 fingers (5 um each)
+     - 0.42 to 1.38 pF through the coupler, large signal
    * - Gate bias
      - rppd w 0.5 um, l 7.5 um
      - 3.9 kohm (3.5 to 4.4 over the corners)
@@ -687,28 +687,32 @@ over periods 40 to 80. VTUNE is stepped from 0 to 1.2 V in 25 points.
      - Ratio
      - Fall by 1.2 V
    * - tt
-     - 497.9
-     - 1378.1
-     - 2.77
+     - 417.8
+     - 1375.2
+     - 3.29
      - 0.02 %
    * - slow
-     - 499.9
-     - 1371.1
-     - 2.74
+     - 424.7
+     - 1369.1
+     - 3.22
      - none
    * - fast
-     - 497.6
-     - 1381.0
-     - 2.78
-     - 0.20 %
+     - 412.0
+     - 1376.9
+     - 3.34
+     - 0.22 %
 
 The curve rises from the depletion dip into inversion at every corner and has
 no fold of the kind that the gate on the tank DC produced. Above about 1.0 V
 the kit's PMOS capacitance flattens and falls slightly, so the strict test of a
 rising curve is kept as an expected failure at tt and fast, and a second test
 holds the fall below 1 % of the swing. In the tuning bench this fall shows as
-the frequency climbing back by at most 0.94 MHz over the last steps (fast
-corner), against a tuning slope near 1 GHz/V in the middle of the range.
+the frequency climbing back by at most 1.23 MHz over the last steps (fast
+corner), against a tuning slope near 1 GHz/V in the middle of the range. A
+longer varactor does not remove the fall. In C-V runs of this bench made while
+sizing (2026-12-19, fast corner, three units of 50 um2 of gate each at l of 0.5, 1
+and 2 um) each curve fell by 0.31 to 0.32 % of
+its swing above VTUNE 1.0 V.
 
 Tuning bench
 ~~~~~~~~~~~~

@@ -94,9 +94,9 @@ First review
      - tests/test_tank_benches.py runs the large-signal C-V of the tank's
        varactor branch at tt, slow and fast. The fold of the plan is gone, but
        above VTUNE 1.0 V the curve flattens and falls by 0.02 % (tt) and
-       0.20 % (fast) by 1.2 V, so the strict rising test is a listed expected
+       0.22 % (fast) by 1.2 V, so the strict rising test is a listed expected
        failure at those corners, and a second test holds the fall under 1 %.
-       In the tank study the LO climbs back by up to 0.94 MHz over the last
+       In the tank study the LO climbs back by up to 1.23 MHz over the last
        steps, so the VCO gain still changes sign near the top of VTUNE. This
        stays open for the QVCO (plan:cell:qvco, plan:bench:tuning).
    * - R8

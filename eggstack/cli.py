@@ -76,7 +76,8 @@ def main(argv=None):
     layout_parser.add_argument("cells", nargs="*", default=list(CELLS))
     extract_parser = commands.add_parser("extract", help="own extracted netlist of a cell under build/extract")
     extract_parser.add_argument("cells", nargs="*", default=list(CELLS))
-    commands.add_parser("study", help="tank tuning study at every corner and lscale")
+    study_parser = commands.add_parser("study", help="tank tuning study at every corner and lscale")
+    study_parser.add_argument("--extracted", action="store_true", help="on the own extracted netlist")
     commands.add_parser("signoff", help="build what sign-off reads, then run signoff and return its verdict")
     args = parser.parse_args(argv)
 
@@ -97,7 +98,7 @@ def main(argv=None):
             return 0
         if args.command == "study":
             from eggstack import study
-            return study.main([])
+            return study.main(["--extracted"] if args.extracted else [])
         if args.command == "signoff":
             return signoff()
     except EggstackError as error:

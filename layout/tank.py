@@ -48,7 +48,8 @@ COIL_CLEARANCE = 30000  # coil marker to anything else, nm
 MIM_GAP = 2000  # between capacitors of one array
 ARRAY_SPLIT = 3000  # from the coil terminal axis to either capacitor array
 BAR_GAP = 2000  # MIM to TopMetal1 feed bar
-SPINE = 1000  # Metal2 spine width
+SPINE = 1000  # Metal2 VTUNE spine width
+GATE_SPINE = 2000  # Metal2 gate spine width, wider because it carries the varactor current
 BANK_HEIGHT_MAX = 150000  # taller banks are split into columns
 FEED_MAX = 20000  # TopMetal1 feed width; 30 um would need slits (Slt.c)
 
@@ -164,15 +165,21 @@ def varactor_unit(drawing, tank):
     drawing.place(unit, mos, pya.Trans(0, 0))
 
     # gate strap and contacts
-    strap0, strap1, bar1 = height + 300, height + 660, height + 920
+    # The Metal1 gate bar carries the whole varactor current, so it is drawn
+    # wide: a 0.6 um bar added about 5 ohm in series with each unit.
+    strap0, strap1, bar1 = height + 300, height + 660, height + 2660
     drawing.box(unit, "GatPoly", gates[0].left, strap0, gates[-1].right, strap1)
     for gate in gates:
         drawing.box(unit, "GatPoly", gate.left, height, gate.right, strap0)
         centre = (gate.left + gate.right) // 2
-        drawing.box(unit, "Cont", centre - 80, strap0 + 100, centre + 80, strap0 + 260)
-    gate_x = width + 1000 + SPINE // 2
-    drawing.box(unit, "Metal1", 0, strap0, gate_x + 350, bar1)
-    drawing.via(unit, "Metal1", "Metal2", gate_x, (strap0 + bar1) // 2)
+        if gate.width() >= 640:
+            for offset in (-170, 170):
+                drawing.box(unit, "Cont", centre + offset - 80, strap0 + 100, centre + offset + 80, strap0 + 260)
+        else:
+            drawing.box(unit, "Cont", centre - 80, strap0 + 100, centre + 80, strap0 + 260)
+    gate_x = width + 1000 + GATE_SPINE // 2
+    drawing.box(unit, "Metal1", 0, strap0, gate_x + GATE_SPINE // 2, bar1)
+    drawing.via(unit, "Metal1", "Metal2", gate_x, (strap0 + bar1) // 2, columns=4, rows=4)
 
     # source-drain bar and n-well tie
     tune_x = -1000 - SPINE // 2
@@ -298,9 +305,9 @@ def draw_side(drawing, tank):
     last = bank_left + 2000 + (columns - 1) * column_pitch
     drawing.box(side, "NWell", bank_left + 2000 + well[0], lowest + well[1], last + well[2], first_y + well[3])
     drawing.box(side, "Metal2", -1000, tune_strap[0], last - 1000, tune_strap[1])
-    drawing.box(side, "Metal2", gate_spines[0][0], gate_strap[0], gate_spines[-1][0] + SPINE, gate_strap[1])
+    drawing.box(side, "Metal2", gate_spines[0][0], gate_strap[0], gate_spines[-1][0] + GATE_SPINE, gate_strap[1])
     spine = gate_spines[-1]
-    spine_x = spine[0] + SPINE // 2
+    spine_x = spine[0] + GATE_SPINE // 2
 
     # gate bias resistor and tie
     resistor = drawing.pcell("rppd", {"model": "rppd", "w": f"{bias.w_um:g}u", "l": f"{bias.l_um:g}u", "b": 0})
@@ -327,12 +334,12 @@ def draw_side(drawing, tank):
 
     # gate node onto the coupling plate
     coupling_y = -ARRAY_SPLIT - coupling.mim.height() // 2
-    drawing.via(side, "Metal2", "Metal5", spine_x, coupling_y)
-    drawing.box(side, "Metal5", spine_x - 350, coupling_y - 305, coupling.plate.left + 600, coupling_y + 305)
-    spine[1] = min(spine[1], coupling_y - 305, gate_via_y - 305)
-    spine[2] = max(spine[2], coupling_y + 305, gate_via_y + 305)
+    landing = drawing.via(side, "Metal2", "Metal5", spine_x, coupling_y, columns=4, rows=8)
+    drawing.box(side, "Metal5", landing.left, landing.bottom, coupling.plate.left + 600, landing.top)
+    spine[1] = min(spine[1], landing.bottom, gate_via_y - 305)
+    spine[2] = max(spine[2], landing.top, gate_via_y + 305)
     for x, bottom, top in gate_spines:
-        drawing.box(side, "Metal2", x, bottom, x + SPINE, top)
+        drawing.box(side, "Metal2", x, bottom, x + GATE_SPINE, top)
 
     # VSS tie and strap
     drawing.box(side, "Metal5", resistor_x - 1000, ground_via_y - 305, resistor_x + 1000, bypass.plate.bottom + 600)

@@ -39,8 +39,9 @@ def cv_curves():
             for corner in ("tt", "slow", "fast")}
 
 
-FOLD_REASON = ("in strong inversion the kit's PMOS capacitance peaks near VTUNE 1.0 to 1.1 V and falls "
-               "by 0.02 % (tt) and 0.2 % (fast) by 1.2 V, so the large-signal curve is not strictly rising")
+FOLD_REASON = ("in strong inversion the kit's PMOS capacitance peaks near VTUNE 1.0 V (fast) to 1.15 V (tt) "
+               "and falls by 0.22 % (fast) and 0.02 % (tt) by 1.2 V, so the large-signal curve is not "
+               "strictly rising")
 
 
 @pytest.mark.parametrize("corner", [

@@ -47,7 +47,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 |---|---|
 | `eggstack layout [CELL]` | builds the GDS of a cell from its design point |
 | `eggstack extract [CELL]` | writes our own extracted netlist of a cell |
-| `eggstack study` | runs the tank tuning study at every corner and inductance scale |
+| `eggstack study [--extracted]` | runs the tank tuning study at every corner and inductance scale, on the schematic or on the own extracted netlist |
 | `eggstack signoff` | builds what sign-off reads, runs `signoff run signoff/qlmv.toml` and returns its verdict |
 | `eggstack hand`, `size`, `verify`, `views` | not built yet; each exits with status 2 and names its row in `signoff/pending` |
 
