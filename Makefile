@@ -7,12 +7,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := tank
 
-.PHONY: all tank netlist layout extract study signoff pytest test clean
+.PHONY: all tank netlist layout extract check-extracted study signoff pytest test clean
 
 all: tank
 
 # main job: the tank from design point to study
-tank: netlist layout extract study
+tank: netlist layout extract check-extracted study
 
 # Python packages pinned in pyproject.toml
 $(VENV)/bin/python:
@@ -35,6 +35,10 @@ build/extract/%.spice: build/gds/%.gds cells/%.spice eggstack/extract.py eggstac
 		extract/cut.py extract/extract.tcl models/inductor2.lib | $(PYTHON)
 	$(PYTHON) -m eggstack.extract $*
 
+# the extracted tank must keep most of the schematic's peak impedance
+check-extracted: extract | $(PYTHON)
+	$(PYTHON) -m eggstack.study --impedance
+
 study: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.study
 
@@ -44,7 +48,7 @@ signoff: netlist layout extract
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -rxX
 
-test: pytest netlist layout extract
+test: pytest netlist layout extract check-extracted
 	signoff run signoff/qlmv.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -40,6 +40,11 @@ CV_RESOLUTION = 1e-4
 CV_FOLD_LIMIT = 0.01
 PARALLEL_RUNS = os.cpu_count() or 1
 
+# peak impedance after extraction, against the schematic
+IMPEDANCE_VTUNE = (0.0, 0.6, 1.2)
+IMPEDANCE_KEEP = 0.8
+SWEEP_MHZ = (800.0, 3200.0)
+
 STEP_LINE = re.compile(r"^\s*(vtune|amp|periods|f_mhz|c_ff)_(\d+)\s*=(.*)$")
 NO_OSCILLATION = re.compile(r"no oscillation at step (\d+)")
 
@@ -300,6 +305,77 @@ def folder_name(corner, lscale):
     return f"{corner}_lscale{lscale:g}"
 
 
+# peak impedance
+
+@dataclass(frozen=True)
+class Impedance:
+    corner: str
+    vtune: float
+    schematic_ohm: float
+    extracted_ohm: float
+    schematic_mhz: float
+    extracted_mhz: float
+
+    @property
+    def ratio(self):
+        return self.extracted_ohm / self.schematic_ohm
+
+
+def run_impedance(corner, vtune, cell, folder):
+    """Peak differential impedance (ohm) and its frequency (MHz) of one tank netlist."""
+    deck = compose(BENCHES / "tank_impedance.sp", corner, params={"vtune": vtune, "lscale": 1}, cells=[cell])
+    result = spice.run(deck, folder, "impedance", expect=["zmax_ohm", "fres_mhz"])
+    ohms, mhz = result.figures["zmax_ohm"], result.figures["fres_mhz"]
+    if not (ohms > 0 and SWEEP_MHZ[0] < mhz < SWEEP_MHZ[1]):
+        raise EggstackError(folder / "impedance.sp", f"no resonance inside {SWEEP_MHZ[0]:g} to {SWEEP_MHZ[1]:g} MHz "
+                                                     f"(peak {ohms:g} ohm at {mhz:g} MHz)")
+    return ohms, mhz
+
+
+def impedance_rows(corners, vtunes=IMPEDANCE_VTUNE, build=BUILD / "impedance"):
+    cells = {"schematic": tank_cell(), "extracted": extracted_cell()}
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        for corner in corners:
+            for vtune in vtunes:
+                for name, cell in cells.items():
+                    folder = build / f"{corner.name}_vtune{vtune:g}_{name}"
+                    jobs[corner.name, vtune, name] = pool.submit(run_impedance, corner, vtune, cell, folder)
+        values = {key: job.result() for key, job in jobs.items()}
+    return [Impedance(corner.name, vtune, *(values[corner.name, vtune, "schematic"][0],
+                                            values[corner.name, vtune, "extracted"][0],
+                                            values[corner.name, vtune, "schematic"][1],
+                                            values[corner.name, vtune, "extracted"][1]))
+            for corner in corners for vtune in vtunes]
+
+
+def least_ratio(rows):
+    if not rows:
+        raise ValueError("no impedance rows")
+    return min(rows, key=lambda row: row.ratio)
+
+
+def judge_impedance(rows, keep=IMPEDANCE_KEEP):
+    """Raise when the extracted tank keeps less than keep of the schematic's peak impedance anywhere."""
+    low = [row for row in rows if row.ratio < keep]
+    if low:
+        where = ", ".join(f"{row.corner} VTUNE {row.vtune:g} V ({row.ratio:.3f})" for row in low)
+        raise EggstackError(relative(EXTRACTED), f"keeps less than {keep:g} of the schematic's peak impedance "
+                                                 f"at {where}")
+
+
+def impedance_table(rows):
+    header = ("Corner", "VTUNE (V)", "Schematic (ohm)", "at (MHz)", "Extracted (ohm)", "at (MHz)", "Ratio")
+    body = [(row.corner, f"{row.vtune:.1f}", f"{row.schematic_ohm:.0f}", f"{row.schematic_mhz:.0f}",
+             f"{row.extracted_ohm:.0f}", f"{row.extracted_mhz:.0f}", f"{row.ratio:.3f}") for row in rows]
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(title.ljust(width) for title, width in zip(header, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in body]
+    lines.append(rule)
+    return "\n".join(line.rstrip() for line in lines)
+
+
 # report
 
 def print_tuning(name, tuning):
@@ -406,11 +482,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eggstack.study", description=__doc__.splitlines()[0])
     parser.add_argument("--one", nargs=2, metavar=("CORNER", "LSCALE"),
                         help="run the tuning bench once and print its figures")
+    parser.add_argument("--impedance", action="store_true",
+                        help="compare the peak impedance of the extracted tank with the schematic's")
     parser.add_argument("--extracted", action="store_true",
                         help=f"put the own extracted netlist {relative(EXTRACTED)} on the bench")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
+        if args.impedance:
+            rows = impedance_rows(spice.corners())
+            print(impedance_table(rows))
+            worst = least_ratio(rows)
+            print(f"least ratio {worst.ratio:.3f} at {worst.corner} VTUNE {worst.vtune:g} V, "
+                  f"limit {IMPEDANCE_KEEP:g}")
+            judge_impedance(rows)
+            return 0
         low, high, lscales = tuning_rows()
         if args.one:
             corner = spice.corner(args.one[0])

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from eggstack import study
+from eggstack import spice, study
 from eggstack.errors import EggstackError
 
 from conftest import ROOT
@@ -266,3 +268,44 @@ def test_fragment_names_the_extracted_netlist(monkeypatch):
     text = study.fragment({("tt", 1.0): tuning}, coil, 1525.25, 1619.59, extracted=True)
     assert "Tank tuning span after extraction" in text
     assert "--extracted" in text and "build/extract/tank.spice" in text
+
+
+# peak impedance after extraction
+
+def impedance(ratio, corner="tt", vtune=0.6):
+    return study.Impedance(corner, vtune, 1000.0, 1000.0 * ratio, 1500.0, 1480.0)
+
+
+def test_impedance_bench_reads_the_resistance_of_an_ideal_tank(tmp_path):
+    cell = (ROOT / "tests" / "cases" / "study_ideal_tank.spice").read_text()
+    ohms, mhz = study.run_impedance(spice.corner("tt"), 0.0, cell, tmp_path / "ideal")
+    # 10 nH across TP and TN with 1 pF, plus the bench's 0.45 pF per side in series
+    expected_mhz = 1 / (2 * math.pi * math.sqrt(10e-9 * (1e-12 + 0.225e-12))) / 1e6
+    assert ohms == pytest.approx(1000.0, rel=0.01)
+    assert mhz == pytest.approx(expected_mhz, abs=3.0)
+
+
+def test_impedance_without_resonance_in_the_sweep_fails(tmp_path):
+    cell = (ROOT / "tests" / "cases" / "study_ideal_tank.spice").read_text().replace("10n", "0.5n")
+    with pytest.raises(EggstackError, match="no resonance inside"):
+        study.run_impedance(spice.corner("tt"), 0.0, cell, tmp_path / "high")
+
+
+def test_impedance_just_below_the_limit_fails():
+    with pytest.raises(EggstackError, match=r"slow VTUNE 1.2 V \(0.799\)"):
+        study.judge_impedance([impedance(0.9), impedance(0.799, "slow", 1.2)], keep=0.8)
+
+
+def test_impedance_just_above_the_limit_passes():
+    study.judge_impedance([impedance(0.801), impedance(0.95)], keep=0.8)
+
+
+def test_least_ratio_in_both_orders():
+    low, high = impedance(0.82, "fast"), impedance(0.9, "slow")
+    assert study.least_ratio([low, high]) is low
+    assert study.least_ratio([high, low]) is low
+
+
+def test_least_ratio_of_nothing_fails():
+    with pytest.raises(ValueError):
+        study.least_ratio([])
