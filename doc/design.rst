@@ -383,12 +383,15 @@ the banks, and VSS crosses it on the Metal5 of the bypass plates.
      - one PCell, turned so that its terminals face the axis
    * - Varactor bank
      - pmos (sg13_lv_pmos), ntap1
-     - ``count`` PCells stacked in columns of at most 150 um. Each has a gate
-       strap with one contact per finger and an ntap1 below its
-       source-drain bar. Metal2 spines join the gates and the VTUNE bars.
+     - ``count`` PCells stacked in columns of at most 150 um. Each has a poly
+       gate strap with two contacts per finger (one where the gate is
+       shorter than 0.64 um), a 2.4 um Metal1 gate bar, and an ntap1 below
+       its source-drain bar. A 2 um Metal2 spine joins the gate bars, and a
+       1 um spine the VTUNE bars.
    * - Coupling capacitor
      - cmim (cap_cmim)
-     - top plate on the tank node, bottom plate (Metal5) on the varactor gates
+     - top plate on the tank node, bottom plate (Metal5) on the varactor
+       gates, reached from the gate spine through a 4 by 8 via stack
    * - Gate bias resistor
      - rppd, ptap1
      - straight (b = 0), with the PCell's own l. Its ground end is on a ptap1
@@ -425,6 +428,14 @@ Each port is labelled in the top cell on the text purpose (25) of its metal.
    * - VSS
      - Metal5
      - strap across the axis on the bypass plates
+
+The gate path carries the whole varactor current, so every ohm in it comes
+straight off the tank's Q: at 1.45 GHz and 1.3 pF the varactor is about 85 ohm,
+and 10 ohm in series makes it a capacitor of Q 8, as lossy as the coil. The
+first layout had about that much (a 0.6 um Metal1 bar, one contact per finger,
+a 2 by 2 via stack onto a 0.6 um Metal5 strap), and the extracted tank kept only
+0.64 of the schematic's peak impedance at VTUNE 1 V (slow corner, lscale 0.9).
+The drawing above brings it to 0.83 or more (section After extraction).
 
 Coil interface
 ~~~~~~~~~~~~~~
@@ -767,20 +778,27 @@ sharing the cores.
 Sizing
 ~~~~~~
 
-The span table below comes from ``python3 -m eggstack.study``. The tank covers 1525.25 to 1619.59 MHz at every
-corner and lscale, with 88 MHz to spare at the low end (fast, lscale 0.9) and
-74 MHz at the high end (fast, lscale 1.1).
+The span table below comes from ``python3 -m eggstack.study``. On the schematic
+the tank covers 1525.25 to 1619.59 MHz at every corner and lscale, with 86 MHz
+to spare at the low end (fast, lscale 0.9) and 131 MHz at the high end (fast,
+lscale 1.1).
 
 The coil was enlarged from d 170 um to d 220 um for start-up margin, not for
 span. At 0.53 mA per side the testbench pair gives about -2.5 mS of
 differential conductance at the slow corner (an .ac run of the pair alone at
 1.55 GHz). With the 170 um coil and six varactor units, the tank's differential
 peak impedance at VTUNE 1.2 V fell to 436 ohm at the slow corner and lscale
-0.9. There a 40 um testbench pair stopped oscillating from VTUNE 0.5 V, and the
-60 um pair kept only 53 mV at VTUNE 1.2 V. With the 220 um coil, three units
-and the 60 um coupler it is 649 ohm (1114 ohm at VTUNE 0). The differential LO
-peak is 0.51 to 0.72 V at VTUNE 0 and 0.30 to 0.54 V at VTUNE 1.2 V over the
-nine runs, so the 0.6 V of the plan holds only near the top of the band.
+0.9, and the bench stopped oscillating there. The least differential LO peak
+over the nine runs is now 0.30 to 0.54 V, at VTUNE 1.2 V, so the 0.6 V of the
+plan holds only near the top of the band.
+
+The varactor was then lengthened from l 0.5 um to 1 um at the same gate area.
+The greatest capacitance stays, and the least falls by about 85 fF (table
+above), which raises the top of the band by about 60 MHz. We did this because
+the extracted tank at tt read 1333.6 to 1696.1 MHz against 1357.7 to
+1787.5 MHz for the schematic (``--one tt 1.0 --extracted`` at commit 546952f),
+and the same shift would have left the top of the band 3 to 13 MHz short at
+lscale 1.1.
 
 Not run yet
 ~~~~~~~~~~~
@@ -788,9 +806,50 @@ Not run yet
 The benches use the tank alone. The real core, mixers and start-up circuit
 were not simulated with it, and the 0.45 pF load stands for them. The coil
 numbers are those of the project's inductor model, which no field solver has
-checked.
+checked. No mismatch sample was run.
 
 .. include:: tank_span.rst
+
+After extraction
+----------------
+
+The tank is checked on our own extracted netlist as well as on the schematic,
+because the wiring adds capacitance and, in the varactor's gate path, loss.
+
+``python3 -m eggstack.study --impedance`` drives a differential AC current
+between TP and TN of both netlists (``benches/tank_impedance.sp``, with the
+tuning bench's loads, lscale 1) and compares the peak impedance. ``make test``
+runs it after the extraction and fails where the extracted tank keeps less than
+0.8 of the schematic's peak, which still leaves the core most of its start-up
+loop gain. A test reads an ideal 1 kohm RLC tank through the same bench as
+1 kohm within 1 %. The table is from the run of 2026-12-19 22:15 UTC at commit
+763f7f9. The small-signal peak at VTUNE 0 lies near 2 GHz, well above the
+large-signal LO, because the depleted varactor's small-signal capacitance is
+lower than its average over an LO swing.
+
+======  =========  ===============  ========  ===============  ========  =====
+Corner  VTUNE (V)  Schematic (ohm)  at (MHz)  Extracted (ohm)  at (MHz)  Ratio
+======  =========  ===============  ========  ===============  ========  =====
+tt      0.0        1462             2002      1306             1884      0.893
+tt      0.6        861              1432      737              1400      0.857
+tt      1.2        837              1410      715              1380      0.855
+slow    0.0        1284             1994      1141             1876      0.889
+slow    0.6        745              1440      647              1406      0.869
+slow    1.2        714              1408      619              1376      0.868
+fast    0.0        1739             2010      1565             1892      0.900
+fast    0.6        1072             1428      894              1396      0.834
+fast    1.2        1058             1416      881              1388      0.832
+======  =========  ===============  ========  ===============  ========  =====
+
+The ratio is lowest at the high end of the varactor capacitance, where most of
+the tank current flows through the gate path. In scratch .ac runs made while
+the gate path was redrawn (2026-12-19, same loads, lscale 0.9), shorting every
+wiring resistor of the extracted netlist brought the slow corner at VTUNE 1 V and lscale 0.9 from
+564 to 625 ohm, against 652 ohm for the schematic at its own, 2 % higher,
+frequency, so the rest of the gap is the wiring capacitance and the coil's
+lower Q at the lower frequency.
+
+.. include:: tank_span_extracted.rst
 
 Run cost
 --------
@@ -835,3 +894,8 @@ pex. The whole cell ``qlmv`` is listed with the files it will have, so its
 missing layout, schematic and LEF fail and stand in ``signoff/pending``, and so
 do the rows of the specification, whose benches are not built yet. The verdict
 is therefore SIGNOFF OPEN, and nothing is signed off.
+
+One planted fault guards the tank. ``tests/faults/thin_gate_path.patch`` draws
+the varactor gate path as thin as the first layout did, and the faults check
+requires ``make check-extracted`` to fail on it. The five faults of the plan
+test parts that are not built yet and stand in ``signoff/pending``.
