@@ -7,7 +7,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := tank
 
-.PHONY: all tank netlist layout extract check-extracted study signoff pytest test clean
+.PHONY: all tank netlist layout extract check-extracted study study-extracted signoff pytest test clean
 
 all: tank
 
@@ -41,6 +41,10 @@ check-extracted: extract | $(PYTHON)
 
 study: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.study
+
+# about 7,000 CPU seconds, so not part of make test
+study-extracted: extract | $(PYTHON)
+	$(PYTHON) -m eggstack.study --extracted
 
 signoff: netlist layout extract
 	signoff run signoff/qlmv.toml

@@ -849,6 +849,20 @@ wiring resistor of the extracted netlist brought the slow corner at VTUNE 1 V an
 frequency, so the rest of the gap is the wiring capacitance and the coil's
 lower Q at the lower frequency.
 
+The tuning study on the extracted netlist (table below) covers the band at
+every corner and lscale, with 53 MHz to spare at the high end (fast, lscale 1.1)
+and 113 MHz at the low end (fast, lscale 0.9). The wiring lowers the whole span
+by 1.5 to 5 %, most at the top, where the fixed capacitance weighs most. The
+least LO peak falls from 0.30 V to 0.25 V (slow, lscale 0.9), so the core's
+start-up margin at the bottom of the band is the figure to watch when the real
+core replaces the testbench pair.
+
+One extracted run costs 590 to 840 CPU seconds, against about 60 for the
+schematic, because the extraction keeps every varactor finger as a device (60
+against 2) and about 500 wiring resistors. The nine runs took about 7,000 CPU
+seconds, so this study is a make target and not part of CI; the impedance check
+is the part of it that CI runs.
+
 .. include:: tank_span_extracted.rst
 
 Run cost
