@@ -27,6 +27,7 @@ def steps(python):
         ("pytest", [python, "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
         ("layout", [python, "-m", "eggstack.cli", "layout", "tank"]),
         ("extract", [python, "-m", "eggstack.extract", "tank"]),
+        ("check-extracted", [python, "-m", "eggstack.study", "--impedance"]),
         ("tank bench, tt, lscale 1", [python, "-m", "eggstack.study", "--one", "tt", "1.0"]),
         ("signoff run", ["signoff", "run", "signoff/qlmv.toml"]),
     ]
