@@ -460,10 +460,10 @@ tests in ``tests/test_floorplan.py`` exercise on their own shapes.
 Results
 ~~~~~~~
 
-The figures are from ``signoff run signoff/qlmv.toml`` on the layout of the
-current design point (three varactor PCells per side, a 60 um coupling
-capacitor, four 60 um bypass capacitors, a 7.5 um rppd and coils of d 220 um),
-run at 20:47 on 2026-12-19 before commit 546952f with the same sources.
+The figures are from the ``signoff run signoff/qlmv.toml`` of the benchmark run
+of 2026-12-19 22:40 UTC (commit d70a9b8), on the layout of the current design
+point (three varactor PCells per side, a 60 um coupling capacitor, four 60 um
+bypass capacitors, a 7.5 um rppd and coils of d 220 um).
 
 .. list-table:: Sign-off of the tank layout
    :header-rows: 1
@@ -473,13 +473,13 @@ run at 20:47 on 2026-12-19 before commit 546952f with the same sources.
      - Wall time
    * - drc (kit KLayout decks, main and maximal rules)
      - no violation
-     - 10 s
+     - 13 s
    * - lvs (kit KLayout deck, for the inductors)
-     - devices and ports match
-     - 12 s
+     - 10 devices and 6 ports match
+     - 14 s
    * - layout script
      - 1078.56 um by 372.68 um, 0.402 mm2
-     - 4 s
+     - 3 s
 
 While the script was written, four other design points were drawn into
 scratch projects and run through the same checks. They covered a single one-finger varactor, 40 varactors in
@@ -582,8 +582,8 @@ Results
 ~~~~~~~
 
 These figures come from ``python3 -m eggstack.extract tank`` and the
-``signoff run signoff/qlmv.toml`` of the benchmark run (2026-12-19 20:54,
-commit 546952f) on the current tank design point (two coils of w 10 um,
+``signoff run signoff/qlmv.toml`` of the benchmark run of 2026-12-19 22:40 UTC
+(commit d70a9b8) on the current tank design point (two coils of w 10 um,
 s 2.1 um, d 220 um and four turns). The pex check passed. Magic's figure for
 the whole layout is the sum of the capacitors in the flat netlist that
 signoff's own Magic run wrote in that run.
@@ -594,21 +594,21 @@ signoff's own Magic run wrote in that run.
    * - Quantity
      - fF
    * - Magic, whole layout (signoff's reference)
-     - 550.7
+     - 547.4
    * - Magic, cut copy
-     - 583.3
+     - 580.0
    * - Netlist, Magic's wiring with the halves taken out
-     - 341.4
-   * - Netlist, spiral halves (four halves of 59.6 to 61.6)
+     - 338.0
+   * - Netlist, spiral halves (59.3, 61.5, 59.6 and 61.6)
      - 242.0
    * - Netlist, model substrate capacitors (4 x 23.0)
      - 91.9
    * - Netlist as signoff counts it (``tank.wiring_fF``)
-     - 675.2
+     - 671.9
 
 signoff counts every capacitor of the netlist as wiring, so the substrate
-capacitors of the model are included in its 675.2 fF. Without them the netlist
-still holds 583.3 fF, over twice the half of 550.7 fF that the rule asks for.
+capacitors of the model are included in its 671.9 fF. Without them the netlist
+still holds 580.0 fF, over twice the half of 547.4 fF that the rule asks for.
 
 The coil Q is compared at 1572 MHz by an ngspice ``.ac`` run from the tank-side
 terminal with the supply end and VSS grounded. For the extracted coil the deck
@@ -636,7 +636,7 @@ covers a fair difference between Magic's capacitance and the model's area formul
 and still fails if the network is left out. Magic's fringe capacitance without the
 nofill layers (about 2.5 times the half) would lower Q by 5.6 % and fail it too.
 
-The whole extraction took 7.4 CPU seconds in the benchmark run (section Run cost).
+The whole extraction took 6.8 CPU seconds in the benchmark run (section Run cost).
 
 Tank study
 ----------
@@ -771,7 +771,7 @@ step.
 An 80 ns step leaves the bias of the varactor gates not quite settled in the
 steep part of the curve. On an earlier design point at tt, a 200 ns step moved
 the middle steps by up to 1.35 MHz and the first and last steps by less than
-0.1 MHz, so the span figures do not depend on it. One run cost 44 CPU seconds
+0.1 MHz, so the span figures do not depend on it. One run cost 43 CPU seconds
 on its own in the benchmark run, and 51 to 67 with all nine runs of the study
 sharing the cores.
 
@@ -874,31 +874,37 @@ and everything it waited for. Core-seconds do not move with other load on a
 shared machine the way wall time does. Every run appends its rows, with the
 date and commit, to ``runs/benchmark.csv``.
 
-.. list-table:: Benchmark run of 2026-12-19 20:54, commit 546952f, 8 cores
+.. list-table:: Benchmark runs of 2026-12-19 22:40 UTC (commit d70a9b8) and 22:43 UTC (commit 55568fc, the check of the extracted tank), 8 cores
    :header-rows: 1
 
    * - Step
      - Core-seconds
      - Wall seconds
    * - pytest (whole suite)
-     - 90.4
-     - 90.9
+     - 80.7
+     - 81.2
    * - layout of the tank
-     - 3.6
-     - 3.6
+     - 3.2
+     - 3.2
    * - own extraction of the tank
-     - 7.4
      - 6.8
+     - 6.3
+   * - peak impedance of the extracted tank against the schematic
+     - 8.6
+     - 1.7
    * - one tank bench run (tt, lscale 1, 2.12 us at 5 ps)
-     - 44.0
-     - 43.9
-   * - ``signoff run signoff/qlmv.toml``
-     - 33.7
-     - 12.2
+     - 43.0
+     - 43.0
+   * - ``signoff run signoff/qlmv.toml``, with its faults check
+     - 73.4
+     - 34.9
 
-The full tank study is nine bench runs, 548 CPU seconds in the study run of the
-span table, and is not part of CI. On a 2-core machine CI's steps above take about 2.5
-minutes, with about one more minute to set up the Python packages.
+The full tank study is nine bench runs, about 550 CPU seconds in the study run
+of the span table, and is not part of CI, nor is the study on the extracted
+netlist (about 7,000 CPU seconds). CI runs pytest, the layout, the extraction,
+the impedance check and signoff, about 173 core-seconds, so about 1.5 minutes of
+work on a 2-core machine, with about one more minute to set up the Python
+packages and the Debian packages.
 
 Sign-off
 --------
