@@ -137,8 +137,8 @@ spreading resistance :math:`\rho/(4a)` and capacitance :math:`4 \varepsilon_\mat
 and give each terminal half of it: :math:`R_\mathrm{sub} = \rho/(2a)` and
 :math:`C_\mathrm{sub} = 2 \varepsilon_\mathrm{Si} a`. The 3.75 um epitaxial layer
 is thin against :math:`a` (about 100 um) and is left out.
-``substrate_network(w_um, s_um, d_um, turns)`` returns these two values for the
-extraction helper.
+``substrate_network(w_um, s_um, d_um, turns)`` returns these two values, through
+which our own extraction returns each spiral half's capacitance to VSS.
 
 .. list-table:: Constants and their sources in the kit
    :header-rows: 1
@@ -327,11 +327,11 @@ No field solver is installed, and the kit's openEMS and Palace folders are empty
 so no number here comes from an EM simulation. The numbers were made as follows:
 
 * PCell geometry: ``klayout -zz -r tests/fixtures/dump_inductor2.py`` with the kit's
-  SG13_dev library (KLayout 0.30.8), which also wrote the committed dump of the tank
-  coil.
+  SG13_dev library (KLayout 0.30.8), which also wrote the committed dump of the first
+  tank coil (d 170 um).
 * Model values, partial inductances and k: ``python3 -m eggstack.inductor --spacing 30 60``
   and the same with ``--d 176``, ``--d 220`` and ``--d 150.12 --turns 6`` (about 3 CPU
-  seconds each), and ``--layout build/gds/tank.json`` on the layout of commit 546952f.
+  seconds each), and ``--layout build/gds/tank.json`` on the layout of commit fdfa546 (k +0.0026).
 * The model file: batch ngspice through ``eggstack.spice.run``, an ``.ac`` at 1 MHz
   and at 1572 MHz, with ``alterparam lscale`` 0.9 and 1.1, ``oxide=0`` and
   ``.temp 85`` (0.02 CPU seconds per run). L, R and Y11 agree with the Python within
