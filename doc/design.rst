@@ -657,7 +657,7 @@ gates at VSS, and a cap_cmim bypass from the A node to VSS.
      - Value
    * - Coil
      - w 10 um, s 2.1 um, d 220 um, 4 turns (313 um outside)
-     - 7.57 nH, 9.0 ohm, Q 8.3 at 1572 MHz
+     - 7.57 nH and 9.0 ohm as seen at 1572 MHz by an .ac of the model, Q 8.3
    * - Coupling capacitor
      - one 60 x 60 um unit
      - 5.4 pF
