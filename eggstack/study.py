@@ -368,12 +368,7 @@ def impedance_table(rows):
     header = ("Corner", "VTUNE (V)", "Schematic (ohm)", "at (MHz)", "Extracted (ohm)", "at (MHz)", "Ratio")
     body = [(row.corner, f"{row.vtune:.1f}", f"{row.schematic_ohm:.0f}", f"{row.schematic_mhz:.0f}",
              f"{row.extracted_ohm:.0f}", f"{row.extracted_mhz:.0f}", f"{row.ratio:.3f}") for row in rows]
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(title.ljust(width) for title, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in body]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
+    return simple_table(header, body)
 
 
 # report
@@ -389,6 +384,16 @@ def print_tuning(name, tuning):
         print(f"a_peak_last_mv = {tuning.a_peak_mv[1]:.1f}")
 
 
+def simple_table(header, rows):
+    """An RST simple table of text cells."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(title.ljust(width) for title, width in zip(header, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines.append(rule)
+    return "\n".join(line.rstrip() for line in lines)
+
+
 def table(results, low, high):
     header = ("Corner", "lscale", "f_low (MHz)", "f_high (MHz)", "Low end", "High end",
               "Rise (MHz)", "Least peak (V)", "A-node LO (mV)", "CPU (s)")
@@ -401,12 +406,7 @@ def table(results, low, high):
                      f"{min(step.amplitude for step in tuning.steps):.3f}",
                      f"{max(tuning.a_peak_mv):.0f}" if tuning.a_peak_mv else "",
                      f"{tuning.seconds:.0f}"))
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(title.ljust(width) for title, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
+    return simple_table(header, rows)
 
 
 def run_name():
