@@ -629,7 +629,8 @@ model runs at ``oxide=1``.
      - 8.227
      - 8.273
 
-The test asserts agreement within 3 %. On the first tank coil (d 170 um), changing the half
+``make extract`` refuses to write a netlist whose coils miss the model by more
+than 3 %, and a test holds the same bound. On the first tank coil (d 170 um), changing the half
 capacitance by 20 % moves Q by +1.1 and -1.5 %, and returning the half straight to
 VSS without the substrate network raises Q by 5.0 % (8.283). The tolerance thus
 covers a fair difference between Magic's capacitance and the model's area formula

@@ -662,6 +662,15 @@ def q_agree(extracted_q, model_q, tolerance=Q_TOLERANCE):
     return abs(extracted_q - model_q) <= tolerance * abs(model_q)
 
 
+def judge_q(coils_report, path):
+    """Raise when any extracted coil's Q is off the model's by more than the tolerance."""
+    off = [coil for coil in coils_report if not coil["q_agree"]]
+    if off:
+        where = ", ".join(f"{coil['name']} {coil['q_extracted']:.4g} against {coil['q_model']:.4g}" for coil in off)
+        raise EggstackError(path, f"coil Q at {LO_HZ / 1e6:g} MHz is off the model's by more than "
+                                  f"{Q_TOLERANCE:.0%}: {where}; the netlist was not written")
+
+
 # the whole run
 
 def extract(cell, gds, sidecar, schematic, out, folder):
@@ -727,6 +736,7 @@ def extract(cell, gds, sidecar, schematic, out, folder):
             "q_agree": q_agree(extracted_q, model_q),
         })
 
+    judge_q(coils_report, out)
     write_atomic(out, text)
     report = {
         "cell": cell,
@@ -768,9 +778,8 @@ def main(argv=None):
     print(f"Magic finds {report['magic_cut_copy_fF']:.4g} fF in the cut copy; the netlist holds "
           f"{report['netlist_wiring_fF']:.4g} fF of wiring and {report['netlist_spiral_fF']:.4g} fF of spiral halves")
     for coil in report["coils"]:
-        agreement = "within" if coil["q_agree"] else "NOT within"
         print(f"{coil['name']}: Q at {LO_HZ / 1e6:g} MHz {coil['q_extracted']:.4g} extracted, "
-              f"{coil['q_model']:.4g} model ({agreement} {Q_TOLERANCE:.0%})")
+              f"{coil['q_model']:.4g} model (within {Q_TOLERANCE:.0%})")
     print(f"wrote {shown(out)}")
     return 0
 

@@ -263,3 +263,19 @@ def test_coil_branch_needs_the_spiral_capacitance():
     stripped = "\n".join(line for line in text.splitlines() if not line.startswith("Chalf_XL1_p"))
     with pytest.raises(EggstackError, match="no spiral capacitance Chalf_XL1_p on P"):
         extract.coil_branch(stripped, coil)
+
+
+def q_row(name, extracted_q, model_q):
+    return {"name": name, "q_extracted": extracted_q, "q_model": model_q,
+            "q_agree": extract.q_agree(extracted_q, model_q)}
+
+
+def test_judge_q_fails_on_the_coil_just_past_the_tolerance_in_either_place():
+    good, off = q_row("XLP", 8.27, 8.27), q_row("XLN", 8.27 * 1.031, 8.27)
+    for rows in ([good, off], [off, good]):
+        with pytest.raises(EggstackError, match="XLN 8.526 against 8.27; the netlist was not written"):
+            extract.judge_q(rows, "tank.spice")
+
+
+def test_judge_q_passes_just_inside_the_tolerance():
+    extract.judge_q([q_row("XLP", 8.27 * 1.029, 8.27), q_row("XLN", 8.27 * 0.971, 8.27)], "tank.spice")
