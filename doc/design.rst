@@ -299,15 +299,18 @@ dominate at a distance. Far apart the result follows the dipole formula
 :math:`M = -\mu_0 A^2 / (4 \pi r^3)`, with :math:`A` the enclosed area of the
 octagons and the lead loop, to 0.3 % at 3 mm.
 
-.. list-table:: Two tank coils side by side, same orientation
+.. list-table:: Two identical coils side by side, same orientation
    :header-rows: 1
 
    * - Edge spacing
-     - k
+     - k, d 170 um
+     - k, d 220 um (tank coil)
    * - 30 um
      - -0.031
+     - -0.034
    * - 60 um
      - -0.020
+     - -0.024
 
 The coupling is negative because side by side the field of one coil returns
 through the other. It is larger than the 0.01 to 0.02 the design review estimated
@@ -481,8 +484,9 @@ bypass capacitors, a 7.5 um rppd and coils of d 220 um).
      - 1078.56 um by 372.68 um, 0.402 mm2
      - 3 s
 
-While the script was written, four other design points were drawn into
-scratch projects and run through the same checks. They covered a single one-finger varactor, 40 varactors in
+While the script was written (2026-12-19), four other design points were
+drawn into scratch projects, which are not kept, and run through the same
+checks. They covered a single one-finger varactor, 40 varactors in
 three columns, two and four coupling capacitors, three to nine bypass
 capacitors, rppd lengths from 2 to 150 um and coils of one to four turns. All
 passed DRC and LVS, except that a coil of w 30 um and d 300 um fails Slt.c.TM2
@@ -641,6 +645,13 @@ The whole extraction took 6.8 CPU seconds in the benchmark run (section Run cost
 
 Tank study
 ----------
+
+The tables of this section name the runs that made them. The other figures
+(settling times, the pair's conductance, the first coil's peak impedance and the
+earlier design points) come from scratch runs of these benches made while the
+tank was sized on 2026-12-19, whose folders are not kept. The C-V table and the
+LC reading come from the runs of ``tests/test_tank_benches.py``, which every
+pytest run repeats.
 
 Design point
 ~~~~~~~~~~~~

@@ -159,7 +159,8 @@ that carries it.
        between every pair of drawn coils with the partial-inductance sum. Two
        tank coils side by side at 30 um give k = -0.034, more than the case
        assumed. In the tank as drawn the two coils are about 393 um apart and
-       give k = +0.0026, which moves the LO by about 0.13 %. No netlist
+       give k = +0.0026, which moves the LO by about 0.13 %. The runs are
+       named in doc/design.rst (Inductor model, What was run). No netlist
        carries the coupling yet.
      - The whole-cell layout and its benches (plan:step:layout,
        plan:bench:conversion), where coil placement and winding sense must
