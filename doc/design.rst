@@ -650,8 +650,8 @@ The tables of this section name the runs that made them. The other figures
 (settling times, the pair's conductance, the first coil's peak impedance and the
 earlier design points) come from scratch runs of these benches made while the
 tank was sized on 2026-12-19, whose folders are not kept. The C-V table and the
-LC reading come from the runs of ``tests/test_tank_benches.py``, which every
-pytest run repeats.
+LC reading come from the C-V and LC benches of ``tests/test_tank_benches.py``,
+run at the current design point on 2026-12-19; every pytest run repeats them.
 
 Design point
 ~~~~~~~~~~~~
