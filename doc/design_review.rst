@@ -50,9 +50,9 @@ First review
      - blocker
      - The budget is kept in core-seconds and measured. CI runs a short-form
        search, and every transient is sized by step counts.
-     - Partly carried now: doc/design.rst records the core-seconds of one tank
-       bench run and of the whole signoff run. The search budget waits for
-       plan:step:size_ci.
+     - Partly carried now: Run cost and sign-off (section Run cost) records the
+       core-seconds of one tank bench run and of the whole signoff run. The
+       search budget waits for plan:step:size_ci.
    * - R4
      - With 5.7 pF per A node, 17.8 ohm at 1572 MHz sits in series with the
        coil's 54 ohm, the tank sees 3.2 to 4.1 nH, the LO moves 10 % and the A
@@ -108,7 +108,7 @@ First review
        each half with its terminal's net; the inductor2 instances carry
        oxide=0.
      - make extract and the pex item of signoff run on the tank, with both
-       femtofarad figures in doc/design.rst.
+       femtofarad figures in Own extraction of the tank (section Results).
    * - R9
      - An ideal 1572 MHz tank reads 5 MHz low at a 20 ps maximum step and
        within 0.3 MHz at 5 ps, as large as the margin at the low end of the
@@ -160,7 +160,7 @@ that carries it.
        tank coils side by side at 30 um give k = -0.034, more than the case
        assumed. In the tank as drawn the two coils are about 393 um apart and
        give k = +0.0026, which moves the LO by about 0.13 %. The runs are
-       named in doc/design.rst (Inductor model, What was run). No netlist
+       named in Inductor model (section What was run). No netlist
        carries the coupling yet.
      - The whole-cell layout and its benches (plan:step:layout,
        plan:bench:conversion), where coil placement and winding sense must
@@ -195,4 +195,5 @@ that carries it.
      - Holds; fixed in the own extraction.
      - make extract returns each spiral half's own capacitance to VSS through
        the model's substrate network, and a test compares the extracted coil's
-       Q with the schematic model at oxide=1 (doc/design.rst, Extraction).
+       Q with the schematic model at oxide=1 (Own extraction of the tank,
+       sections Method and Results).

@@ -153,3 +153,98 @@ def load_tank(path="design/tank.toml"):
             count=_number(bypass, "bypass", "count", path, 1, 64, integer=True),
         ),
     )
+
+
+# whole cell
+
+QLMV_PORTS = ["VDD", "VSS", "RFP", "RFN", "IFIP", "IFIN", "IFQP", "IFQN", "VTUNE", "IREF", "VDDS"]
+
+# device groups of the QLMV design point and the kind each must be
+QLMV_GROUPS = {
+    "lna": "nmos", "lna_cex": "cmim", "lna_block": "cmim", "lna_gate_bias": "rppd", "lg": "inductor2",
+    "ls": "inductor2", "tail": "nmos", "replica": "nmos", "replica_tail": "nmos", "shift": "rppd",
+    "switch": "nmos", "core": "nmos", "core_gate_cap": "cmim", "core_gate_bias": "rppd", "source_cap": "cmim",
+    "coupling": "pmos", "coupling_gate_cap": "cmim", "coupling_gate_bias": "rppd", "startup_inject": "pmos",
+    "startup_charge": "pmos", "startup_cap": "cmim", "load": "pmos", "load_r": "rppd", "cmfb_pair": "nmos",
+    "cmfb_mirror": "pmos", "cmfb_tail": "nmos", "cmfb_comp": "cmim", "ladder_top": "rppd",
+    "ladder_gate": "rppd", "ladder_common": "rppd", "ladder_bottom": "rppd", "decouple": "cmim",
+}
+
+FINGER_MIN_UM = 0.3
+
+
+@dataclass(frozen=True)
+class Qlmv:
+    path: Path
+    name: str
+    ports: tuple
+    tank: Tank
+    devices: dict
+
+
+def _device(table, group, kind, path):
+    section = group
+    declared = table.get("kind")
+    if declared != kind:
+        raise EggstackError(path, f"[{section}] kind = {declared!r}, expected {kind!r}")
+    if kind in ("nmos", "pmos"):
+        entry = Mos(
+            w_um=_number(table, section, "w_um", path, MOS_W_MIN_UM, 5000.0),
+            l_um=_number(table, section, "l_um", path, MOS_L_MIN_UM, 50.0),
+            fingers=_number(table, section, "fingers", path, 1, 1000, integer=True),
+            count=_number(table, section, "count", path, 1, 64, integer=True),
+        )
+        finger = entry.w_um / entry.fingers
+        if finger < FINGER_MIN_UM - 1e-9:
+            raise EggstackError(path, f"[{section}] fingers of {finger:.3f} um are narrower than the "
+                                      f"{FINGER_MIN_UM} um the PCell contacts")
+        return entry
+    if kind == "cmim":
+        return Plate(
+            w_um=_number(table, section, "w_um", path, CMIM_SIDE_MIN_UM, CMIM_SIDE_MAX_UM),
+            l_um=_number(table, section, "l_um", path, CMIM_SIDE_MIN_UM, CMIM_SIDE_MAX_UM),
+            count=_number(table, section, "count", path, 1, 64, integer=True),
+        )
+    if kind == "rppd":
+        return Resistor(
+            w_um=_number(table, section, "w_um", path, RPPD_W_MIN_UM, 10.0),
+            l_um=_number(table, section, "l_um", path, RPPD_L_MIN_UM, 2000.0),
+        )
+    coil = Coil(
+        w_um=_number(table, section, "w_um", path, COIL_W_MIN_UM, 30.0),
+        s_um=_number(table, section, "s_um", path, COIL_S_MIN_UM, 20.0),
+        d_um=_number(table, section, "d_um", path, COIL_D_MIN_UM, 500.0),
+        turns=_number(table, section, "turns", path, 1, 10, integer=True),
+    )
+    from eggstack.inductor import check_geometry
+    try:
+        check_geometry(coil.w_um, coil.s_um, coil.d_um, coil.turns)
+    except EggstackError as error:
+        raise EggstackError(path, f"[{section}] cannot be drawn: {error.cause}") from None
+    return coil
+
+
+def load_qlmv(path="design/qlmv.toml", root=None):
+    path = Path(path)
+    data = read_toml(path)
+    cell = _table(data, "cell", path)
+    name = cell.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise EggstackError(path, f"[cell] name = {name!r} is not a cell name")
+    ports = cell.get("ports")
+    if ports != QLMV_PORTS:
+        raise EggstackError(path, f"[cell] ports must be {QLMV_PORTS}, not {ports}")
+    tank_file = cell.get("tank")
+    if not isinstance(tank_file, str):
+        raise EggstackError(path, "[cell] tank does not name the tank's design file")
+    tank_path = Path(tank_file)
+    if not tank_path.is_absolute():
+        tank_path = (Path(root) if root else Path(__file__).resolve().parent.parent) / tank_path
+    tank = load_tank(tank_path)
+    unknown = sorted(set(data) - set(QLMV_GROUPS) - {"cell"})
+    if unknown:
+        raise EggstackError(path, f"unknown table [{unknown[0]}]")
+    entries = {}
+    for group, kind in QLMV_GROUPS.items():
+        entries[group] = _device(_table(data, group, path), group, kind, path)
+    return Qlmv(path=path, name=name, ports=tuple(ports), tank=tank, devices=entries)

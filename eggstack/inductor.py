@@ -227,6 +227,155 @@ def quality_factor(w_um, s_um, d_um, turns, frequency=LO_HZ, lscale=1.0, oxide=1
     return -y11.imag / y11.real
 
 
+# drawable geometry for an inductance
+
+WIDTHS_UM = (4.0, 6.0, 8.0, 10.0, 12.0, 15.0)
+TURNS_MAX = 10
+L_TOLERANCE = 0.005
+
+# Without a given ceiling, coils stop at 400 um outside. The cell's 1.1 mm2 area
+# limit leaves each of its eight coils at most about 370 um square, and a gate
+# inductor may take a little more than its share.
+OUTER_MAX_UM = 400.0
+
+
+def _on_grid(value_um, up):
+    steps = value_um / GRID_UM
+    steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
+    return round(steps * GRID_UM, 2)
+
+
+def _nanohenry(inductance_h):
+    return f"{inductance_h * 1e9:.4g} nH"
+
+
+def _turns_text(turns):
+    return "1 turn" if turns == 1 else f"{turns} turns"
+
+
+def _check_positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise EggstackError("inductor2", f"{name} must be a positive number, got {value!r}")
+
+
+def diameter_range(w_um, s_um, turns, outer_max_um=OUTER_MAX_UM):
+    """Least and greatest d on the PCell's 0.01 um grid that it draws as given, within outer_max_um outside.
+
+    The least d is rounded up because the PCell truncates d to its grid and would
+    then raise it to its floor without a warning. Returns None when the coil is
+    wider than outer_max_um even at the least d.
+    """
+    least = _on_grid(max(D_MIN_UM, pcell_min_diameter(w_um, s_um, turns)), up=True)
+    rings = outer_diameter(w_um, s_um, least, turns) - least
+    greatest = _on_grid(outer_max_um - rings, up=False)
+    if greatest < least:
+        return None
+    return least, greatest
+
+
+def _solve_diameter(inductance_h, w_um, s_um, turns, least, greatest):
+    """d on the grid at which wheeler_inductance meets the target, or None if [least, greatest] does not hold it."""
+    if wheeler_inductance(w_um, s_um, least, turns) > inductance_h * (1 + L_TOLERANCE):
+        return None
+    if wheeler_inductance(w_um, s_um, greatest, turns) < inductance_h * (1 - L_TOLERANCE):
+        return None
+
+    # bisection, L rising with d
+    low, high = least, greatest
+    while high - low > GRID_UM / 10:
+        middle = (low + high) / 2
+        if wheeler_inductance(w_um, s_um, middle, turns) < inductance_h:
+            low = middle
+        else:
+            high = middle
+
+    d_um = min(max(_on_grid((low + high) / 2, up=False), least), greatest)
+    above = min(round(d_um + GRID_UM, 2), greatest)
+    if (abs(wheeler_inductance(w_um, s_um, above, turns) - inductance_h)
+            < abs(wheeler_inductance(w_um, s_um, d_um, turns) - inductance_h)):
+        d_um = above
+    error = wheeler_inductance(w_um, s_um, d_um, turns) / inductance_h - 1
+    if abs(error) > L_TOLERANCE:
+        raise EggstackError(
+            "inductor2", f"d {d_um} um gives {_nanohenry(wheeler_inductance(w_um, s_um, d_um, turns))} for "
+            f"w {w_um} um and {_turns_text(turns)}, {error:+.2%} from the target {_nanohenry(inductance_h)}")
+    return d_um
+
+
+def geometry_for(inductance_h, w_um=None, s_um=S_MIN_UM, turns=None, frequency=LO_HZ, outer_max_um=None,
+                 objective="q"):
+    """A drawable inductor2 geometry (w_um, s_um, d_um, turns) whose model inductance is inductance_h.
+
+    A width or a number of turns left as None is searched over WIDTHS_UM and 1 to
+    TURNS_MAX. Of the geometries that meet the target within L_TOLERANCE, fit
+    within outer_max_um outside (OUTER_MAX_UM if None) and are still inductive at
+    frequency, objective "q" takes the one of highest quality_factor and "area"
+    the one of least outer diameter.
+    """
+    _check_positive("inductance in H", inductance_h)
+    _check_positive("frequency in Hz", frequency)
+    if outer_max_um is not None:
+        _check_positive("outer_max_um", outer_max_um)
+    if objective not in ("q", "area"):
+        raise EggstackError("inductor2", f"objective must be 'q' or 'area', got {objective!r}")
+
+    # given sizes, checked against a d that clears every PCell floor
+    check_geometry(WIDTHS_UM[0] if w_um is None else w_um, s_um, 1e6, 1 if turns is None else turns)
+    outer_max = OUTER_MAX_UM if outer_max_um is None else outer_max_um
+    widths = WIDTHS_UM if w_um is None else (w_um,)
+    turn_counts = range(1, TURNS_MAX + 1) if turns is None else (int(turns),)
+
+    # candidates
+    ends, solved, resonant = [], [], 0
+    for count in turn_counts:
+        for width in widths:
+            span = diameter_range(width, s_um, count, outer_max)
+            if span is None:
+                continue
+            least, greatest = span
+            ends.append((wheeler_inductance(width, s_um, least, count), (width, s_um, least, count)))
+            ends.append((wheeler_inductance(width, s_um, greatest, count), (width, s_um, greatest, count)))
+            d_um = _solve_diameter(inductance_h, width, s_um, count, least, greatest)
+            if d_um is None:
+                continue
+            quality = quality_factor(width, s_um, d_um, count, frequency)
+            if quality <= 0:
+                resonant += 1
+                continue
+            outer = outer_diameter(width, s_um, d_um, count)
+            solved.append((quality, outer, (float(width), float(s_um), d_um, count)))
+
+    # pick
+    if solved:
+        if objective == "q":
+            best = min(solved, key=lambda item: (-item[0], item[1], item[2]))
+        else:
+            best = min(solved, key=lambda item: (item[1], -item[0], item[2]))
+        return best[2]
+
+    # or say why none
+    target = _nanohenry(inductance_h)
+    searched_w = f"w {WIDTHS_UM[0]:g} to {WIDTHS_UM[-1]:g} um" if w_um is None else f"w {w_um:g} um"
+    searched_turns = f"1 to {TURNS_MAX} turns" if turns is None else _turns_text(int(turns))
+    searched = f"{searched_w}, {searched_turns}"
+    if not ends:
+        raise EggstackError("inductor2", f"{target} is out of reach: no inductor2 of {searched} and s {s_um:g} um "
+                            f"fits within {outer_max:g} um outside at the PCell's smallest d")
+    lowest, (width, _, d_um, count) = min(ends)
+    if inductance_h < lowest:
+        raise EggstackError("inductor2", f"{target} is too small: the least drawable is {_nanohenry(lowest)}, "
+                            f"{_turns_text(count)} of w {width:g} um at the PCell's smallest d of {d_um:g} um")
+    highest, (width, _, d_um, count) = max(ends)
+    if inductance_h > highest:
+        raise EggstackError("inductor2", f"{target} is too large: the most within {outer_max:g} um outside is "
+                            f"{_nanohenry(highest)}, {_turns_text(count)} of w {width:g} um at d {d_um:g} um")
+    if resonant:
+        raise EggstackError("inductor2", f"{target} is out of reach: every inductor2 of {searched} that gives it "
+                            f"is past its self-resonance at {frequency / 1e6:g} MHz")
+    raise EggstackError("inductor2", f"{target} is out of reach: it falls between the ranges that inductor2 "
+                        f"of {searched} cover within {outer_max:g} um outside")
+
+
 # centre-line segments as the PCell draws them
 
 def centre_segments(w_um, s_um, d_um, turns, leads=True, closed=False):

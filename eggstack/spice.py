@@ -170,3 +170,31 @@ def run(deck, folder, name="run", expect=(), timeout=1800):
     if missing:
         raise EggstackError(deck_path, f"no figure printed for {', '.join(missing)} (log {log_path})")
     return Result(figures=figures, log=log, folder=folder, seconds=seconds)
+
+
+def compose(bench, corner, params=None, cells=(), include=(INDUCTOR_MODEL,)):
+    """Deck text: the bench's title line, the model header, the cells, then the rest of the bench.
+
+    An .include of a file beside the bench is copied in, because the run folder is elsewhere.
+    """
+    bench = Path(bench)
+    try:
+        text = bench.read_text()
+    except OSError as error:
+        raise EggstackError(bench, f"cannot be read ({error.strerror})") from None
+    title, _, body = text.partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise EggstackError(bench, "the first line must be the deck's title")
+
+    lines = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (bench.parent / words[1]).is_file():
+            lines.append((bench.parent / words[1]).read_text().rstrip("\n"))
+        else:
+            lines.append(line)
+
+    parts = [title, header(corner, include=include, params=params).rstrip("\n")]
+    parts += [cell.rstrip("\n") for cell in cells]
+    parts += lines
+    return "\n".join(parts) + "\n"

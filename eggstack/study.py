@@ -76,32 +76,7 @@ def relative(path):
         return path
 
 
-def compose(bench, corner, params=None, cells=(), include=(spice.INDUCTOR_MODEL,)):
-    """Deck text: the bench's title line, the model header, the cells, then the rest of the bench.
-
-    An .include of a file beside the bench is copied in, because the run folder is elsewhere.
-    """
-    bench = Path(bench)
-    try:
-        text = bench.read_text()
-    except OSError as error:
-        raise EggstackError(bench, f"cannot be read ({error.strerror})") from None
-    title, _, body = text.partition("\n")
-    if not title.strip() or title.startswith((".", "*")):
-        raise EggstackError(bench, "the first line must be the deck's title")
-
-    lines = []
-    for line in body.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and (bench.parent / words[1]).is_file():
-            lines.append((bench.parent / words[1]).read_text().rstrip("\n"))
-        else:
-            lines.append(line)
-
-    parts = [title, spice.header(corner, include=include, params=params).rstrip("\n")]
-    parts += [cell.rstrip("\n") for cell in cells]
-    parts += lines
-    return "\n".join(parts) + "\n"
+compose = spice.compose
 
 
 def tank_cell(design=DESIGN, cell=CELL):

@@ -389,3 +389,121 @@ def test_layout_coupling_missing_sidecar_fails(tmp_path):
 def test_layout_coupling_garbled_sidecar_fails():
     with pytest.raises(EggstackError, match="sidecar_garbled.json: not a layout sidecar with coils"):
         inductor.layout_couplings(CASES / "sidecar_garbled.json")
+
+
+# drawable geometry for an inductance
+
+def on_grid(d_um):
+    return abs(d_um * 100 - round(d_um * 100)) < 1e-6
+
+
+@pytest.mark.parametrize("geometry", [(10.0, 2.1, 170.0, 4), (4.0, 2.1, 100.99, 3), (15.0, 2.1, 223.57, 2)])
+def test_geometry_comes_back_from_its_inductance(geometry):
+    w, s, d, turns = geometry
+    found = inductor.geometry_for(inductor.wheeler_inductance(*geometry), w_um=w, s_um=s, turns=turns)
+    assert found[0] == w and found[1] == s and found[3] == turns
+    assert found[2] == pytest.approx(d, abs=0.02)
+
+
+@pytest.mark.parametrize("objective", ["q", "area"])
+@pytest.mark.parametrize("target", [0.5e-9, 2.0e-9, 7.5e-9, 18e-9, 25e-9])
+def test_inductance_alone_gives_a_drawable_geometry(target, objective):
+    found = inductor.geometry_for(target, objective=objective)
+    inductor.check_geometry(*found)
+    assert on_grid(found[2])
+    assert inductor.wheeler_inductance(*found) == pytest.approx(target, rel=inductor.L_TOLERANCE)
+    assert inductor.outer_diameter(*found) <= inductor.OUTER_MAX_UM
+
+
+@pytest.mark.parametrize("target", [2.0e-9, 18e-9])
+def test_objectives_pick_the_best_of_every_candidate(target):
+    by_q = inductor.geometry_for(target, frequency=1575e6, objective="q")
+    by_area = inductor.geometry_for(target, frequency=1575e6, objective="area")
+    assert inductor.outer_diameter(*by_area) < inductor.outer_diameter(*by_q)
+    assert inductor.quality_factor(*by_q, 1575e6) > inductor.quality_factor(*by_area, 1575e6)
+
+    # every width and turn count on its own
+    candidates = []
+    for w in inductor.WIDTHS_UM:
+        for turns in range(1, inductor.TURNS_MAX + 1):
+            try:
+                candidates.append(inductor.geometry_for(target, w_um=w, turns=turns, frequency=1575e6))
+            except EggstackError:
+                pass
+    assert len(candidates) >= 5
+    assert by_q == max(candidates, key=lambda geometry: inductor.quality_factor(*geometry, 1575e6))
+    assert by_area == min(candidates, key=lambda geometry: inductor.outer_diameter(*geometry))
+
+
+def test_picks_do_not_depend_on_the_search_order(monkeypatch):
+    by_q = inductor.geometry_for(18e-9, objective="q")
+    by_area = inductor.geometry_for(18e-9, objective="area")
+    monkeypatch.setattr(inductor, "WIDTHS_UM", tuple(reversed(inductor.WIDTHS_UM)))
+    assert inductor.geometry_for(18e-9, objective="q") == by_q
+    assert inductor.geometry_for(18e-9, objective="area") == by_area
+
+
+def test_outer_ceiling_just_past_the_chosen_coil_moves_the_pick():
+    found = inductor.geometry_for(18e-9)
+    outer = inductor.outer_diameter(*found)
+    assert inductor.geometry_for(18e-9, outer_max_um=outer) == found
+    smaller = inductor.geometry_for(18e-9, outer_max_um=outer - 0.01)
+    assert smaller != found and inductor.outer_diameter(*smaller) <= outer - 0.01
+
+
+def test_least_drawable_inductance_is_one_turn_at_the_pcell_floor():
+    least = inductor.wheeler_inductance(4.0, 2.1, inductor.pcell_min_diameter(4.0, 2.1, 1), 1)
+    assert inductor.geometry_for(least) == (4.0, 2.1, 24.42, 1)
+    with pytest.raises(EggstackError, match=r"0\.05305 nH is too small: the least drawable is 0\.05358 nH, "
+                                            r"1 turn of w 4 um at the PCell's smallest d of 24\.42 um"):
+        inductor.geometry_for(least * 0.99)
+
+
+def test_pcell_floor_for_three_turns_holds_in_the_inverse():
+    floor = inductor.pcell_min_diameter(10.0, 2.1, 3)
+    assert floor == pytest.approx(150.115)
+    with pytest.raises(EggstackError, match="below 150.115 um, the least inner diameter the PCell draws"):
+        inductor.check_geometry(10.0, 2.1, 150.11, 3)
+    target = inductor.wheeler_inductance(10.0, 2.1, floor, 3)
+    assert inductor.geometry_for(target, w_um=10.0, turns=3) == (10.0, 2.1, 150.12, 3)
+
+
+def test_greatest_inductance_within_the_ceiling_passes_and_just_above_fails():
+    # 4 turns of w 10 um within 313 um outside end at d 220.34 um
+    most = inductor.wheeler_inductance(10.0, 2.1, 220.34, 4)
+    assert inductor.geometry_for(most, w_um=10.0, turns=4, outer_max_um=313.0) == (10.0, 2.1, 220.34, 4)
+    with pytest.raises(EggstackError, match="is too large: the most within 313 um outside is"):
+        inductor.geometry_for(most * 1.01, w_um=10.0, turns=4, outer_max_um=313.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"inductance_h": 200e-9}, "200 nH is too large: the most within 400 um outside is 59.73 nH, 10 turns of w 4 um"),
+    ({"inductance_h": 18e-9, "outer_max_um": 150.0}, "18 nH is too large: the most within 150 um outside"),
+    ({"inductance_h": 1e-9, "w_um": 10.0, "turns": 3}, "1 nH is too small: the least drawable is 2.828 nH, 3 turns"),
+    ({"inductance_h": 5e-9, "outer_max_um": 20.0},
+     "5 nH is out of reach: no inductor2 of w 4 to 15 um, 1 to 10 turns and s 2.1 um fits within 20 um outside"),
+    ({"inductance_h": 0.7e-9, "w_um": 15.0, "outer_max_um": 200.0},
+     "0.7 nH is out of reach: it falls between the ranges that inductor2 of w 15 um, 1 to 10 turns cover"),
+    ({"inductance_h": 22e-9, "frequency": 20e9}, "22 nH is out of reach: every inductor2 .* past its self-resonance"),
+])
+def test_unreachable_inductance_fails_with_its_reason(arguments, message):
+    with pytest.raises(EggstackError, match=message):
+        inductor.geometry_for(**arguments)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"inductance_h": "18n"}, "inductance in H must be a positive number, got '18n'"),
+    ({"inductance_h": -18e-9}, "inductance in H must be a positive number"),
+    ({"inductance_h": float("nan")}, "inductance in H must be a positive number"),
+    ({"inductance_h": True}, "inductance in H must be a positive number"),
+    ({"inductance_h": 18e-9, "frequency": 0}, "frequency in Hz must be a positive number"),
+    ({"inductance_h": 18e-9, "outer_max_um": "400u"}, "outer_max_um must be a positive number"),
+    ({"inductance_h": 18e-9, "objective": "noise"}, "objective must be 'q' or 'area', got 'noise'"),
+    ({"inductance_h": 18e-9, "w_um": 1.99}, "w 1.99 um is below the PCell minimum"),
+    ({"inductance_h": 18e-9, "s_um": 2.09}, "s 2.09 um is below the PCell minimum"),
+    ({"inductance_h": 18e-9, "turns": 2.5}, "turns must be a whole number"),
+    ({"inductance_h": 18e-9, "w_um": None, "s_um": None}, "s must be a finite number"),
+])
+def test_garbled_request_fails(arguments, message):
+    with pytest.raises(EggstackError, match=message):
+        inductor.geometry_for(**arguments)

@@ -1,0 +1,936 @@
+"""Start point of the QLMV cell from the report's equations (eggstack hand).
+
+The solver characterises one unit of each device role at every corner with
+ngspice, then sizes the LNA for the input match, the tank against the loads of
+the devices it chooses, the DC column, the cores, the coupling devices, the IF
+loads and the bias, each by a stated rule. It predicts the match, the LO span,
+the node voltages and margins, the current and the conversion gain at every
+corner, prints them, and writes the design point.
+"""
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from eggstack import devices, inductor, match, spice
+from eggstack.design import load_tank, read_toml
+from eggstack.errors import EggstackError
+from eggstack.fileio import write_atomic
+from eggstack.spec import load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "qlmv.toml"
+TANK = ROOT / "design" / "tank.toml"
+
+FINGER_UM = 5.0
+LG_OUTER_MAX_UM = 400.0
+LS_OUTER_MAX_UM = 200.0
+CORNER_TEMPERATURE = {"tt": 27.0}
+
+
+@dataclass
+class Point:
+    """Sizes of the start point and what it predicts."""
+    sizes: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+
+def fingers_for(width_um, finger_um=FINGER_UM):
+    return max(1, round(width_um / finger_um))
+
+
+def square_side_um(capacitance, per_um2, most=75.0):
+    """Side and count of square cap_cmim units holding capacitance."""
+    count = 1
+    while True:
+        side = math.sqrt(capacitance / count / per_um2)
+        if side <= most:
+            return max(side, 1.14), count
+        count += 1
+
+
+def rppd_length_um(resistance, sheet, width_um):
+    return max(resistance / sheet * width_um, 0.5)
+
+
+def bisect(function, low, high, target, rising=True, steps=60):
+    """x in [low, high] where a monotonic function reaches target."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = function(middle) > target
+        if above == rising:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+# LNA and input match
+
+def textbook_match(gm, cgs, rs, frequency, coil_ohm=0.0):
+    """Ls, Lg + Ls and input Q from Re Zin = gm Ls / Cgs + coil_ohm = Rs and w0 = 1/sqrt((Lg + Ls) Cgs)."""
+    omega = 2 * math.pi * frequency
+    ls = (rs - coil_ohm) * cgs / gm
+    return ls, 1 / (omega ** 2 * cgs), 1 / (2 * rs * omega * cgs)
+
+
+def lna_device(corner, width_um, current):
+    point = corner.sweeps["lna"].at_current(current, width_um)
+    return point, match.Device(point["gm"], point["gmb"], point["gds"], point["cgs"], point["cgb"], point["cgd"])
+
+
+def drain_ohm(corner, switch_w_um, switch_current):
+    """Resistance at an LNA drain at DC: four switch sources of both quads."""
+    point = corner.sweeps["switch"].at_current(switch_current, switch_w_um)
+    return 1 / (4 * (point["gm"] + point["gmb"] + point["gds"]))
+
+
+def size_match(spec, corner, lna_w_um, current, switch_w_um, mim):
+    """Cex, DC block, gate bias, Lg and Ls for Re Zin = Rs and Im Zin = 0 at the RF, at the typical corner."""
+    hand = spec.hand
+    rs = spec.source_ohm / 2
+    omega = 2 * math.pi * spec.rf_hz
+    point, device = lna_device(corner, lna_w_um, current)
+    total = 1 / (omega * hand["input_q"] * 2 * rs)
+    cex = total - device.cgs
+    if cex < 0:
+        raise EggstackError(spec.path, f"[hand] input_q {hand['input_q']}: the LNA device alone holds "
+                                       f"{device.cgs * 1e15:.0f} fF, above the {total * 1e15:.0f} fF wanted")
+    block = 2 / (omega * rs)
+    gate_bias = 20 * rs * 20
+    drain = drain_ohm(corner, switch_w_um, current / 4)
+
+    ls = rs * total / device.gm
+    lg = 1 / (omega ** 2 * total) - ls + 1 / (omega ** 2 * block)
+    families = {"lg": None, "ls": None}
+    limits = {"lg": LG_OUTER_MAX_UM, "ls": LS_OUTER_MAX_UM}
+
+    def geometry(which, inductance):
+        """Keep a coil's width and turns while its d stays drawable, else choose again."""
+        family = families[which]
+        if family is not None:
+            w, s, turns = family
+            span = inductor.diameter_range(w, s, turns, limits[which])
+            if span is not None:
+                d = bisect(lambda d: inductor.wheeler_inductance(w, s, d, turns), span[0], span[1], inductance)
+                if span[0] < d < span[1]:
+                    return (w, s, snap(d), turns)
+        chosen = inductor.geometry_for(inductance, frequency=spec.rf_hz, outer_max_um=limits[which])
+        families[which] = (chosen[0], chosen[1], chosen[3])
+        return chosen
+
+    def half(lg_h, ls_h):
+        return match.Half(device, cex, block, gate_bias, drain, geometry("lg", lg_h), geometry("ls", ls_h))
+
+    # Newton on the two inductances for Zin = Rs at the RF
+    for _ in range(40):
+        zin = match.solve(half(lg, ls), spec.rf_hz)[0]
+        error = (zin.real - rs, zin.imag)
+        if abs(error[0]) < 0.05 and abs(error[1]) < 0.05:
+            break
+        step_lg, step_ls = lg * 1e-3, ls * 1e-3
+        zin_lg = match.solve(half(lg + step_lg, ls), spec.rf_hz)[0]
+        zin_ls = match.solve(half(lg, ls + step_ls), spec.rf_hz)[0]
+        jacobian = [[(zin_lg.real - zin.real) / step_lg, (zin_ls.real - zin.real) / step_ls],
+                    [(zin_lg.imag - zin.imag) / step_lg, (zin_ls.imag - zin.imag) / step_ls]]
+        determinant = jacobian[0][0] * jacobian[1][1] - jacobian[0][1] * jacobian[1][0]
+        if determinant == 0:
+            break
+        delta_lg = (jacobian[1][1] * error[0] - jacobian[0][1] * error[1]) / determinant
+        delta_ls = (-jacobian[1][0] * error[0] + jacobian[0][0] * error[1]) / determinant
+        lg = min(max(lg - delta_lg, lg * 0.7), lg * 1.3)
+        ls = min(max(ls - delta_ls, ls * 0.5), ls * 2.0)
+    else:
+        raise EggstackError(spec.path, f"the input match did not converge (Zin {zin.real:.1f}{zin.imag:+.1f}j ohm)")
+    lg_geometry = geometry("lg", lg)
+    ls_geometry = geometry("ls", ls)
+    for geometry, name in ((lg_geometry, "Lg"), (ls_geometry, "Ls")):
+        try:
+            inductor.check_geometry(*geometry)
+        except EggstackError as error:
+            raise EggstackError(spec.path, f"the matched {name} cannot be drawn ({error.cause})") from None
+    return {"cex": cex, "block": block, "gate_bias": gate_bias, "total": total,
+            "lg": lg_geometry, "ls": ls_geometry, "device": point}
+
+
+def match_at(spec, corner, sizes, mim_ratio, ls_scale=1.0, temperature=27.0):
+    """Input half at one corner: resonance, Re Zin, worst S11 and Gm at the RF."""
+    current = sizes["lna_current"]
+    _, device = lna_device(corner, sizes["lna_w_um"], current)
+    half = match.Half(device, sizes["cex"] * mim_ratio, sizes["block"] * mim_ratio,
+                      sizes["gate_bias"] * corner.rppd_ohm_per_square / sizes["rppd_typical"],
+                      drain_ohm(corner, sizes["switch_w_um"], current / 4),
+                      sizes["lg"], sizes["ls"], ls_scale=ls_scale, temperature=temperature)
+    rs = spec.source_ohm / 2
+    found = match.resonance(half, 0.5 * spec.rf_hz, 2.0 * spec.rf_hz)
+    worst = match.worst_s11_db(half, spec.match_band_hz, rs)
+    zin, gm_pin = match.solve(half, spec.rf_hz)
+    return {"f0_hz": found[0] if found else float("nan"), "re_zin": found[1] if found else float("nan"),
+            "s11_worst_db": worst[0], "s11_at_hz": worst[1], "gm_pin": abs(gm_pin), "zin": zin}
+
+
+# tank
+
+def tank_capacitances(spec, corner, sizes, tank, mim):
+    """Fixed load per tank side, varactor branch at VTUNE 0 and 1.2 V and A-node capacitance."""
+    core = corner.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
+    coupling_gate = corner.sweeps["coupling"].at_gate(sizes["coupling_bias_v"], sizes["coupling_w_um"])
+    core_gate = core["cgs"] + core["cgb"] + core["cgd"]
+    pmos_gate = coupling_gate["cgs"] + coupling_gate["cgb"] + coupling_gate["cgd"]
+    parts = {
+        "switch gates": 2 * sizes["switch_w_um"] * corner.switch_gate_ff,
+        "core drain": core["cdd"] + core["cgd"],
+        "opposite core gate": series(sizes["core_gate_cap"], core_gate),
+        "coupling gate of the other core": series(sizes["coupling_gate_cap"], pmos_gate),
+        "coupling channel": sizes["coupling_w_um"] * corner.sweeps["coupling"].values["cdd"].max(),
+    }
+    coupler = tank.coupling.w_um * tank.coupling.l_um * tank.coupling.count * mim
+    varactor = {vtune: series(coupler, value * tank.varactor.count * tank.varactor.w_um / sizes["varactor_unit_w_um"])
+                for vtune, value in corner.varactor_ff.items()}
+    a_node = (tank.bypass.w_um * tank.bypass.l_um * tank.bypass.count * mim + spec.if_load_c_f
+              + sizes["load_cdd"])
+    return parts, varactor, a_node
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def lo_frequency(coil, lscale, capacitance, a_node, temperature):
+    """LO of one side: the coil model with the A node's reactance in series, solved for its own frequency."""
+    w, s, d, turns = coil
+    frequency = 1 / (2 * math.pi * math.sqrt(inductor.wheeler_inductance(w, s, d, turns) * lscale * capacitance))
+    for _ in range(30):
+        omega = 2 * math.pi * frequency
+        model = inductor.pi_model(w, s, d, turns, frequency=frequency, lscale=lscale)
+        effective = model["l"] - 1 / (omega ** 2 * a_node)
+        total = capacitance + model["cox"]
+        if effective <= 0:
+            return float("nan")
+        new = 1 / (2 * math.pi * math.sqrt(effective * total))
+        if abs(new - frequency) < 1e3:
+            return new
+        frequency = new
+    return frequency
+
+
+def tank_span(spec, chars, sizes, tank):
+    """Predicted LO at VTUNE 0 and 1.2 V for every corner and lscale, and the least margins."""
+    rows = []
+    low_max = spec.limit("lo_low").max * 1e6
+    high_min = spec.limit("lo_high").min * 1e6
+    coil = (tank.coil.w_um, tank.coil.s_um, tank.coil.d_um, tank.coil.turns)
+    for name, corner in chars.items():
+        mim = corner.mim_f_per_um2
+        parts, varactor, a_node = tank_capacitances(spec, corner, sizes, tank, mim)
+        fixed = sum(parts.values())
+        for lscale in spec.lscales:
+            high = lo_frequency(coil, lscale, fixed + varactor[0.0], a_node, 27.0)
+            low = lo_frequency(coil, lscale, fixed + varactor[1.2], a_node, 27.0)
+            rows.append({"corner": name, "lscale": lscale, "f_low_hz": low, "f_high_hz": high,
+                         "low_margin_hz": low_max - low, "high_margin_hz": high - high_min,
+                         "fixed_f": fixed, "a_node_f": a_node})
+    return rows
+
+
+def least_margin(rows):
+    return min(min(row["low_margin_hz"], row["high_margin_hz"]) for row in rows)
+
+
+def tank_resistance(spec, corner, sizes, tank, lscale, vtune):
+    """Parallel resistance of one tank side at its own LO, the core's gate paths included."""
+    mim = corner.mim_f_per_um2
+    parts, varactor, a_node = tank_capacitances(spec, corner, sizes, tank, mim)
+    coil = (tank.coil.w_um, tank.coil.s_um, tank.coil.d_um, tank.coil.turns)
+    frequency = lo_frequency(coil, lscale, sum(parts.values()) + varactor[vtune], a_node, 27.0)
+    omega = 2 * math.pi * frequency
+    temperature = {"tt": 27.0, "slow": 85.0, "fast": -40.0}.get(corner.name, 27.0)
+    model = inductor.pi_model(*coil, frequency=frequency, lscale=lscale)
+    model["r"] = inductor.series_resistance(*coil, frequency, temperature)
+    coil_path = 1 / (model["r"] + 1j * omega * model["l"] + 1 / (1j * omega * a_node))
+    coupler = tank.coupling.w_um * tank.coupling.l_um * tank.coupling.count * mim
+    bias = corner.rppd_ohm_per_square * tank.gate_bias.l_um / tank.gate_bias.w_um
+    varactor_c = varactor[vtune] * coupler / (coupler - varactor[vtune])
+    varactor_path = 1 / (1 / (1j * omega * coupler) + 1 / (1 / bias + 1j * omega * varactor_c))
+    gate_bias = sizes["core_gate_bias_ohm"] * corner.rppd_ohm_per_square / sizes["rppd_typical"]
+    gate_path = 1 / (sizes["coupling_ron"] + 1 / (1j * omega * sizes["core_gate_cap"]) + gate_bias)
+    conductance = coil_path.real + varactor_path.real + gate_path.real
+    return 1 / conductance, frequency
+
+
+# DC column
+
+def replica_column(spec, corner, sizes):
+    """VBT, the LNA gate bias, the tail node and M_b's operating point at one corner."""
+    rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
+    unit = sizes["finger_um"]
+    iref = spec.iref_a
+    tail_unit = corner.sweeps["tail"].at_current(iref, unit * sizes["tail_unit_fingers"])
+    replica_unit = corner.sweeps["replica"].at_current(iref, unit)
+    vbt = tail_unit["vgs"]
+    lna_gate = vbt + replica_unit["vgs"] - iref * sizes["shift_ohm"] * rppd_ratio
+
+    # the replica's source sits at VBT and the pair's at the tail node, so their body effects differ
+    tail_current = iref * sizes["mirror_ratio"]
+    tail_node = lna_gate - corner.sweeps["lna"].at_current(tail_current / 2, sizes["lna_w_um"])["vgs"]
+    tail = corner.sweeps["tail"].at_current(tail_current, sizes["tail_w_um"])
+    return vbt, lna_gate, tail_node, tail
+
+
+def column(spec, corner, sizes):
+    """Node voltages and vds - vdsat margins at one corner."""
+    hand = spec.hand
+    vdd = spec.vdd
+    vcm = vdd - hand["load_vsd_v"]
+    vbg = vcm + hand["gate_bias_offset_v"]
+    rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
+
+    iref = spec.iref_a
+    vbt, lna_gate, tail_node, tail = replica_column(spec, corner, sizes)
+    tail_current = iref * sizes["mirror_ratio"]
+    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
+    core_source = vbg - core["vgs"]
+
+    switch_current = tail_current / 8
+    sweep = corner.sweeps["switch"]
+    reference_vds = sweep.role.drain - sweep.role.source
+
+    def switch_current_at(drop):
+        gate = min(max(vcm - core_source + drop + sweep.role.source, sweep.gate.min()), sweep.gate.max())
+        return sweep.at_gate(gate, sizes["switch_w_um"])["ids"] * drop / reference_vds
+    drop = bisect(switch_current_at, 0.0, core_source, switch_current)
+    lna_drain = core_source - drop
+    switch = sweep.at_gate(min(max(vcm - lna_drain + sweep.role.source, sweep.gate.min()), sweep.gate.max()),
+                           sizes["switch_w_um"])
+
+    lna = corner.sweeps["lna"].at_current(tail_current / 2, sizes["lna_w_um"])
+    load = corner.sweeps["load"].at_current(tail_current / 4, sizes["load_w_um"])
+
+    nodes = {"VDD": vdd, "A nodes and tank nodes": vcm, "VBG": vbg, "mixer outputs": core_source,
+             "LNA drains": lna_drain, "tail node": tail_node, "LNA gate bias": lna_gate, "VBT": vbt}
+    margins = {
+        "M_b": tail_node - tail["vdss"],
+        "LNA pair": lna_drain - tail_node - lna["vdss"],
+        "switches": drop - switch["vdss"],
+        "cores": vcm - core_source - core["vdss"],
+        "IF loads": vdd - vcm - load["vdss"],
+    }
+    return nodes, margins, {"core": core, "lna": lna, "tail": tail, "load": load, "switch_drop": drop}
+
+
+# gain
+
+def gain(spec, corner, sizes, gm_pin, lo_peak_v):
+    """Predicted conversion gain per channel, dB, with its losses."""
+    hand = spec.hand
+    tail_current = spec.iref_a * sizes["mirror_ratio"]
+    load = corner.sweeps["load"].at_current(tail_current / 4, sizes["load_w_um"])
+    rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
+    side = 1 / (1 / (sizes["load_r_ohm"] * rppd_ratio) + load["gds"] + 2 / spec.if_load_r_across_ohm)
+    ideal = gm_pin * side / math.pi
+
+    # IF transfer: core common-gate input against the switches' time-averaged shunt
+    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
+    core_input = (1 + side * core["gds"]) / (core["gm"] + core["gmb"] + core["gds"])
+    vcm = spec.vdd - hand["load_vsd_v"]
+    sweep = corner.sweeps["switch"]
+    reference_vds = sweep.role.drain - sweep.role.source
+    samples = 64
+    shunt = 0.0
+    for k in range(samples):
+        phase = 2 * math.pi * k / samples
+        lo = lo_peak_v / 2 * math.sin(phase)
+        conductances = []
+        for sign in (1, -1):
+            gate = vcm + sign * lo - sizes["lna_drain_v"] + sweep.role.source
+            gate = min(max(gate, sweep.gate.min()), sweep.gate.max())
+            conductances.append(sweep.at_gate(gate, sizes["switch_w_um"])["ids"] / reference_vds)
+        shunt += 2 * conductances[0] * conductances[1] / (conductances[0] + conductances[1] + 1e-30)
+    shunt /= samples
+    shunt_ohm = 1 / shunt if shunt > 0 else float("inf")
+    transfer = shunt_ohm / (shunt_ohm + 2 * core_input)
+
+    # IF pole: A-node capacitance less the core's negative capacitance through the gate couplers
+    gate_tau = sizes["core_gate_bias_ohm"] * rppd_ratio * sizes["core_gate_cap"]
+    negative = core["gm"] * gate_tau
+    a_node = sizes["a_node_f"] - negative
+    pole_hz = 1 / (2 * math.pi * side * a_node)
+    pole = 1 / math.sqrt(1 + (spec.if_hz / pole_hz) ** 2)
+    commutation = 10 ** (-hand["commutation_loss_db"] / 20)
+    total = ideal * transfer * pole * commutation
+    return {"ideal_db": 20 * math.log10(ideal), "transfer_db": 20 * math.log10(transfer),
+            "pole_db": 20 * math.log10(pole), "pole_mhz": pole_hz / 1e6, "negative_pf": negative * 1e12,
+            "commutation_db": -hand["commutation_loss_db"], "gain_db": 20 * math.log10(total),
+            "load_side_ohm": side}
+
+
+# IF impedance
+
+def if_impedance(spec, corner, sizes, frequencies):
+    """Least real part of the differential impedance into an IF pair, per side, over frequencies."""
+    tail_current = spec.iref_a * sizes["mirror_ratio"]
+    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
+    rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
+    bias = sizes["core_gate_bias_ohm"] * rppd_ratio
+    gate = core["cgs"] + core["cgb"] + core["cgd"]
+    side = sizes["load_side_ohm"]
+    least = None
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        # the opposite side's voltage reaches the gate through the coupler and the bias resistor
+        coupling = s * bias * sizes["core_gate_cap"] / (1 + s * bias * (sizes["core_gate_cap"] + gate))
+        admittance = 1 / side + s * sizes["a_node_f"] - core["gm"] * coupling
+        real = (1 / admittance).real
+        if least is None or real < least[0]:
+            least = (real, frequency)
+    return least
+
+
+# the whole start point
+
+def characterise_and_solve(spec, corners, tank, tank_path=TANK, build=devices.BUILD):
+    """Two passes: the second characterises the LNA, its replica and M_b at the finger width the first chose."""
+    voltages = initial_voltages(spec)
+    varactor = {"w_um": tank.varactor.w_um, "l_um": tank.varactor.l_um, "fingers": tank.varactor.fingers}
+    seconds = 0.0
+    finger = 5.0
+    fingers = max(1, round(spec.tail_a / 2 / spec.iref_a))
+    for _ in range(2):
+        chars, spent = devices.characterise_all(corners, spec.lo_hz, spec.hand["lo_peak_v"] / 2, varactor,
+                                                build=build, lna_finger_um=finger, lna_fingers=fingers, **voltages)
+        seconds += spent
+        point = solve(spec, chars, tank, tank_path)
+        finger = point.sizes["finger_um"]
+    return chars, point, seconds
+
+
+def initial_voltages(spec):
+    hand = spec.hand
+    vcm = spec.vdd - hand["load_vsd_v"]
+    vbg = vcm + hand["gate_bias_offset_v"]
+    core_source = vbg - 0.55
+    return {"tank_v": vcm, "gate_v": vbg, "core_source_v": core_source,
+            "lna_drain_v": core_source - hand["switch_drop_v"], "tail_v": hand["tail_v"],
+            "vdd": spec.vdd, "load_l_um": hand["load_l_um"]}
+
+
+def width_for(function, target, bounds, rising=True):
+    low, high = bounds
+    if (function(high) < target) == rising and (function(low) < target) == rising:
+        return None
+    return bisect(function, low, high, target, rising)
+
+
+def snap(value, grid=0.01):
+    return round(round(value / grid) * grid, 6)
+
+
+def solve(spec, chars, tank, tank_path=TANK):
+    """Sizes and predictions of the start point."""
+    hand = spec.hand
+    point = Point()
+    sizes = point.sizes
+    tt = chars["tt"]
+    slow = chars["slow"]
+    voltages = initial_voltages(spec)
+    vcm, vbg = voltages["tank_v"], voltages["gate_v"]
+    omega_lo = 2 * math.pi * spec.lo_hz
+
+    # bias: one LNA finger per reference current, the tail twice the LNA pair's fingers
+    lna_fingers = max(1, round(spec.tail_a / 2 / spec.iref_a))
+    sizes["mirror_ratio"] = 2 * lna_fingers
+    sizes["lna_current"] = lna_fingers * spec.iref_a
+    tail_current = 2 * sizes["lna_current"]
+    sizes["rppd_typical"] = tt.rppd_ohm_per_square
+
+    # LNA width for its gm/Id at the typical corner
+    def gm_over_id(width):
+        return tt.sweeps["lna"].at_current(sizes["lna_current"], width)["gm"] / sizes["lna_current"]
+    width = width_for(gm_over_id, hand["lna_gm_over_id"], spec.bounds["lna_w_um"])
+    if width is None:
+        raise EggstackError(spec.path, f"[hand] lna_gm_over_id {hand['lna_gm_over_id']} is out of reach "
+                                       f"within [bounds] lna_w_um {spec.bounds['lna_w_um']}")
+    finger = max(snap(width / lna_fingers), 0.3)
+    sizes["finger_um"] = finger
+    sizes["lna_fingers"] = lna_fingers
+    sizes["lna_w_um"] = snap(finger * lna_fingers)
+
+    # switches: the DC drop at half the pair current, gate on the tank DC
+    sweep = tt.sweeps["switch"]
+    reference_vds = sweep.role.drain - sweep.role.source
+    gate = vcm - voltages["lna_drain_v"] + sweep.role.source
+    per_um = sweep.at_gate(gate, 1.0)["ids"] / reference_vds
+    switch_w = tail_current / 8 / hand["switch_drop_v"] / per_um
+    sizes["switch_w_um"] = FINGER_UM * max(1, round(switch_w / FINGER_UM))
+    sizes["lna_drain_v"] = voltages["lna_drain_v"]
+
+    # input match
+    matched = size_match(spec, tt, sizes["lna_w_um"], sizes["lna_current"], sizes["switch_w_um"],
+                         tt.mim_f_per_um2)
+    sizes.update(cex=matched["cex"], block=matched["block"], gate_bias=matched["gate_bias"],
+                 lg=matched["lg"], ls=matched["ls"])
+
+    # tail: k fingers of the replica per reference current, the least k that keeps M_b's margin at slow,
+    # and the replica's level shift that puts the tail node at its planned voltage at the typical corner
+    lna_vgs = {name: corner.sweeps["lna"].at_current(sizes["lna_current"], sizes["lna_w_um"])["vgs"]
+               for name, corner in chars.items()}
+    replica_vgs = {name: corner.sweeps["replica"].at_current(spec.iref_a, finger)["vgs"]
+                   for name, corner in chars.items()}
+    for k in range(1, 5):
+        vbt = tt.sweeps["tail"].at_current(spec.iref_a, k * finger)["vgs"]
+        shift = (vbt + replica_vgs["tt"] - lna_vgs["tt"] - hand["tail_v"]) / spec.iref_a
+        if shift <= 0:
+            raise EggstackError(spec.path, f"[hand] tail_v {hand['tail_v']} V is above what the replica gives "
+                                           f"at VBT {vbt:.3f} V")
+        sizes.update(tail_unit_fingers=k, shift_ohm=shift, tail_w_um=snap(2 * lna_fingers * k * finger))
+        _, _, tail_node, tail = replica_column(spec, slow, sizes)
+        if tail_node - tail["vdss"] >= hand["margin_tail_v"]:
+            break
+
+    # IF loads
+    sizes["load_l_um"] = hand["load_l_um"]
+
+    def load_vdsat(width):
+        return slow.sweeps["load"].at_current(tail_current / 4, width)["vdss"]
+    load_w = width_for(load_vdsat, hand["load_vsd_v"] - hand["margin_load_v"], (20.0, 2000.0), rising=False)
+    if load_w is None:
+        raise EggstackError(spec.path, "no IF load width keeps its margin at the slow corner")
+    sizes["load_w_um"] = 10.0 * math.ceil(load_w / 10.0)
+    load = tt.sweeps["load"].at_current(tail_current / 4, sizes["load_w_um"])
+    sizes["load_cdd"] = load["cdd"]
+    conductance = 1 / hand["if_load_ohm"] - load["gds"] - 2 / spec.if_load_r_across_ohm
+    if conductance <= 0:
+        raise EggstackError(spec.path, f"[hand] if_load_ohm {hand['if_load_ohm']} is out of reach: the PMOS "
+                                       f"and the specified load alone give less")
+    sizes["load_r_ohm"] = 1 / conductance
+    sizes["load_side_ohm"] = hand["if_load_ohm"]
+
+    # cores and coupling devices, sized against the tank loss at the slow corner
+    sizes["core_current"] = tail_current / 4
+    sizes["coupling_bias_v"] = hand["coupling_bias_v"]
+    sizes["varactor_unit_w_um"] = tank.varactor.w_um
+    unit = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], 1.0)
+    ron_per_um = (tt.sweeps["coupling"].role.source - tt.sweeps["coupling"].role.drain) / unit["ids"]
+
+    def size_core(width):
+        """Gate coupling and coupling device for a core width; returns the loop gain at the slow corner."""
+        sizes["core_w_um"] = width
+        core = tt.sweeps["core"].at_current(sizes["core_current"], width)
+        gate_c = core["cgs"] + core["cgb"] + core["cgd"]
+        sizes["core_gate_cap"] = hand["core_coupler_ratio"] * gate_c
+        sizes["core_gate_bias_ohm"] = 1 / (2 * math.pi * hand["gate_corner_mhz"] * 1e6
+                                           * (sizes["core_gate_cap"] + gate_c))
+        ron_wanted = hand["coupling_ratio"] / (omega_lo * gate_c)
+        sizes["coupling_w_um"] = max(snap(ron_per_um / ron_wanted, 0.5), 1.0)
+        sizes["coupling_ron"] = ron_per_um / sizes["coupling_w_um"]
+        pmos = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], sizes["coupling_w_um"])
+        sizes["coupling_gate_cap"] = 5 * (pmos["cgs"] + pmos["cgb"] + pmos["cgd"])
+        sizes["coupling_gate_bias_ohm"] = 20e3
+        resistance = min(tank_resistance(spec, slow, sizes, tank, lscale, vtune)[0]
+                         for lscale in spec.lscales for vtune in (0.0, 1.2))
+        attenuation = sizes["core_gate_cap"] / (sizes["core_gate_cap"] + gate_c)
+        gm = slow.sweeps["core"].at_current(sizes["core_current"], width)["gm"]
+        return gm * resistance * attenuation, resistance
+
+    # the least core width that reaches the loop gain; the gate paths load the tank, so it is no monotonic search
+    widths = [FINGER_UM * k for k in range(max(1, math.ceil(spec.bounds["core_w_um"][0] / FINGER_UM)),
+                                           int(spec.bounds["core_w_um"][1] / FINGER_UM) + 1)]
+    gains = [(width,) + size_core(width) for width in widths]
+    reaching = [entry for entry in gains if entry[1] >= hand["core_loop_gain"]]
+    chosen = reaching[0] if reaching else max(gains, key=lambda entry: entry[1])
+    if not reaching:
+        point.notes.append(f"the core reaches no loop gain of {hand['core_loop_gain']} within its bounds; "
+                           f"the best is {chosen[1]:.2f} at {chosen[0]:g} um")
+    loop_gain, resistances = size_core(chosen[0])
+    resistances = [resistances]
+    sizes["tank_rp_slow_ohm"] = min(resistances)
+    sizes["loop_gain_slow"] = loop_gain
+    core = tt.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
+    sizes["source_cap"] = 5 * core["gm"] / omega_lo
+
+    # tank: keep it where it covers the band with margin, else move the varactor bank
+    tank, moved = place_tank(spec, chars, sizes, tank)
+    if moved:
+        point.notes.append(f"the tank's varactor bank moved to {tank.varactor.count} units and a "
+                           f"{tank.coupling.w_um:g} um coupler")
+    sizes["tank"] = tank
+    sizes["tank_moved"] = moved
+    sizes["a_node_f"] = tank_capacitances(spec, tt, sizes, tank, tt.mim_f_per_um2)[2]
+
+    # CMFB, ladder and start-up
+    sizes["cmfb_current"] = spec.cmfb_a / 2
+    ladder = spec.bias_a - spec.iref_a
+    sizes["ladder_ohm"] = {
+        "top": (spec.vdd - vbg) / ladder,
+        "gate": (vbg - vcm) / ladder,
+        "common": (vcm - hand["coupling_bias_v"]) / ladder,
+        "bottom": hand["coupling_bias_v"] / ladder,
+    }
+
+    predict(spec, chars, point)
+    return point
+
+
+def place_tank(spec, chars, sizes, tank):
+    required = spec.hand["tank_margin"] * spec.lo_hz
+    rows = tank_span(spec, chars, sizes, tank)
+    if least_margin(rows) >= required:
+        return tank, False
+    best = None
+    for count in range(spec.bounds["varactor_units"][0], spec.bounds["varactor_units"][1] + 1):
+        for side in (40.0, 50.0, 60.0, 70.0):
+            candidate = replace_tank(tank, count, side)
+            margin = least_margin(tank_span(spec, chars, sizes, candidate))
+            if best is None or margin > best[0]:
+                best = (margin, candidate)
+    return best[1], True
+
+
+def replace_tank(tank, count, side):
+    from dataclasses import replace
+    return replace(tank, varactor=replace(tank.varactor, count=count),
+                   coupling=replace(tank.coupling, w_um=side, l_um=side))
+
+
+def predict(spec, chars, point):
+    sizes = point.sizes
+    predicted = point.predicted
+    tt = chars["tt"]
+    predicted["span"] = tank_span(spec, chars, sizes, sizes["tank"])
+    predicted["column"] = {}
+    predicted["match"] = {}
+    predicted["gain"] = {}
+    predicted["if_impedance"] = {}
+    frequencies = [1e3 * 10 ** (k / 10) for k in range(0, 46)]
+    frequencies = [f for f in frequencies if f <= 30e6 * 1.0001]
+    for name, corner in chars.items():
+        temperature = {"tt": 27.0, "slow": 85.0, "fast": -40.0}.get(name, 27.0)
+        mim_ratio = corner.mim_f_per_um2 / tt.mim_f_per_um2
+        predicted["column"][name] = column(spec, corner, sizes)
+        nominal = match_at(spec, corner, sizes, mim_ratio, 1.0, temperature)
+        halved = match_at(spec, corner, sizes, mim_ratio, 0.5, temperature)
+        predicted["match"][name] = {"nominal": nominal, "ls_halved": halved}
+        predicted["gain"][name] = gain(spec, corner, sizes, nominal["gm_pin"], spec.hand["lo_peak_v"])
+        predicted["if_impedance"][name] = if_impedance(spec, corner, sizes, frequencies)
+    tail_current = spec.iref_a * sizes["mirror_ratio"]
+    ladder = spec.vdd / sum(sizes["ladder_ohm"].values())
+    predicted["current"] = {"tail": tail_current, "reference and replica": spec.iref_a, "ladder": ladder,
+                            "CMFB": 2 * sizes["cmfb_current"]}
+    predicted["current"]["total"] = sum(predicted["current"].values())
+
+
+# design point
+
+def mos(w_um, l_um, fingers, count=1):
+    return {"kind": None, "w_um": snap(w_um), "l_um": snap(l_um), "fingers": int(fingers), "count": int(count)}
+
+
+def nmos(w_um, l_um, fingers, count=1):
+    return dict(mos(w_um, l_um, fingers, count), kind="nmos")
+
+
+def pmos(w_um, l_um, fingers, count=1):
+    return dict(mos(w_um, l_um, fingers, count), kind="pmos")
+
+
+def cmim(capacitance, per_um2):
+    side, count = square_side_um(capacitance, per_um2)
+    return {"kind": "cmim", "w_um": snap(side), "l_um": snap(side), "count": count}
+
+
+def rppd(resistance, sheet, w_um=0.5):
+    return {"kind": "rppd", "w_um": w_um, "l_um": snap(rppd_length_um(resistance, sheet, w_um))}
+
+
+def coil_entry(geometry):
+    w, s, d, turns = geometry
+    return {"kind": "inductor2", "w_um": w, "s_um": s, "d_um": d, "turns": int(turns)}
+
+
+def design_devices(spec, point, mim, sheet):
+    """Device table of the design point, one entry per device group."""
+    sizes = point.sizes
+    finger = sizes["finger_um"]
+    cmfb_fingers = max(1, round(sizes["cmfb_current"] / spec.iref_a))
+    entries = {
+        "lna": nmos(sizes["lna_w_um"], 0.13, sizes["lna_fingers"]),
+        "lna_cex": cmim(sizes["cex"], mim),
+        "lna_block": cmim(sizes["block"], mim),
+        "lna_gate_bias": rppd(sizes["gate_bias"], sheet),
+        "lg": coil_entry(sizes["lg"]),
+        "ls": coil_entry(sizes["ls"]),
+        "tail": nmos(sizes["tail_w_um"], 0.13, 2 * sizes["lna_fingers"] * sizes["tail_unit_fingers"]),
+        "replica": nmos(finger, 0.13, 1),
+        "replica_tail": nmos(finger * sizes["tail_unit_fingers"], 0.13, sizes["tail_unit_fingers"]),
+        "shift": rppd(sizes["shift_ohm"], sheet),
+        "switch": nmos(sizes["switch_w_um"], 0.13, sizes["switch_w_um"] / FINGER_UM),
+        "core": nmos(sizes["core_w_um"], 0.13, sizes["core_w_um"] / FINGER_UM),
+        "core_gate_cap": cmim(sizes["core_gate_cap"], mim),
+        "core_gate_bias": rppd(sizes["core_gate_bias_ohm"], sheet),
+        "source_cap": cmim(sizes["source_cap"], mim),
+        "coupling": pmos(sizes["coupling_w_um"], 0.13, max(1, round(sizes["coupling_w_um"] / FINGER_UM))),
+        "coupling_gate_cap": cmim(max(sizes["coupling_gate_cap"], 0.1e-12), mim),
+        "coupling_gate_bias": rppd(sizes["coupling_gate_bias_ohm"], sheet),
+        "startup_inject": pmos(2.0, 0.13, 1),
+        "startup_charge": pmos(0.5, 4.0, 1),
+        "startup_cap": cmim(1e-12, mim),
+        "load": pmos(sizes["load_w_um"], sizes["load_l_um"], sizes["load_w_um"] / (2 * FINGER_UM)),
+        "load_r": rppd(sizes["load_r_ohm"], sheet, 1.0),
+        "cmfb_pair": nmos(10.0, 0.5, 2),
+        "cmfb_mirror": pmos(10.0, 0.5, 2),
+        "cmfb_tail": nmos(finger * cmfb_fingers, 0.13, cmfb_fingers),
+        "cmfb_comp": cmim(2e-12, mim),
+        "ladder_top": rppd(sizes["ladder_ohm"]["top"], sheet),
+        "ladder_gate": rppd(sizes["ladder_ohm"]["gate"], sheet),
+        "ladder_common": rppd(sizes["ladder_ohm"]["common"], sheet),
+        "ladder_bottom": rppd(sizes["ladder_ohm"]["bottom"], sheet),
+        "decouple": cmim(2e-12, mim),
+    }
+    return entries
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise TypeError(value)
+
+
+COMMENTS = {
+    "lna": "LNA device, each half; one finger per replica unit",
+    "lna_cex": "gate-source capacitor Cex, each half",
+    "lna_block": "DC block at each RF input",
+    "lna_gate_bias": "rppd from the LNA gate bias to each gate",
+    "lg": "gate coil Lg, each half",
+    "ls": "degeneration coil Ls, each half",
+    "tail": "tail device M_b",
+    "replica": "replica unit of the LNA device, one finger",
+    "replica_tail": "replica unit of M_b",
+    "shift": "level shift of the replica, two resistors carrying IREF",
+    "switch": "mixer switch, eight per quad pair of quads",
+    "core": "QVCO core device, two per core",
+    "core_gate_cap": "coupler from the coupling device to each core gate",
+    "core_gate_bias": "rppd from VBG to each core gate",
+    "source_cap": "capacitor between the two sources of a core",
+    "coupling": "coupling PMOS in series with each core gate, well on its source",
+    "coupling_gate_cap": "coupler from the other core's tank node to each coupling gate",
+    "coupling_gate_bias": "rppd from VCP to each coupling gate",
+    "startup_inject": "start-up device and its held-off dummy",
+    "startup_charge": "device that charges the start-up capacitor",
+    "startup_cap": "start-up capacitor on SUCAP",
+    "load": "PMOS IF load, one per IF output",
+    "load_r": "rppd from each IF output to the CMFB sense node",
+    "cmfb_pair": "CMFB input pair, each channel",
+    "cmfb_mirror": "CMFB mirror load, each channel",
+    "cmfb_tail": "CMFB tail, biased from VBT",
+    "cmfb_comp": "CMFB output capacitor to VDD",
+    "ladder_top": "bias ladder, VDD to VBG",
+    "ladder_gate": "bias ladder, VBG to VCM",
+    "ladder_common": "bias ladder, VCM to VCP",
+    "ladder_bottom": "bias ladder, VCP to VSS",
+    "decouple": "decoupling of each bias node",
+}
+
+
+def design_text(spec, point, entries, tank_file, source):
+    lines = [
+        "# Design point of the QLMV cell.",
+        f"# Written by eggstack hand from {source}; eggstack size replaces it with the chosen point.",
+        "",
+        "[cell]",
+        'name = "qlmv"',
+        'ports = ["VDD", "VSS", "RFP", "RFN", "IFIP", "IFIN", "IFQP", "IFQN", "VTUNE", "IREF", "VDDS"]',
+        f'tank = "{tank_file}"',
+        "",
+    ]
+    for name, entry in entries.items():
+        lines.append(f"# {COMMENTS[name]}")
+        lines.append(f"[{name}]")
+        for key, value in entry.items():
+            lines.append(f"{key} = {toml_value(value)}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def tank_text(tank, source):
+    text = (ROOT / "design" / "tank.toml").read_text() if tank.path.is_file() else ""
+    lines = [
+        "# Design point of the QVCO tank, one core's resonator.",
+        f"# The varactor bank was placed by eggstack hand from {source}.",
+        "# The netlist writer (eggstack.netlist) and the layout script (layout/tank.py) both read this file.",
+        "",
+        "[cell]", f'name = "{tank.name}"', "ports = " + toml_value(list(tank.ports)), "",
+        "# SG13_dev inductor2, one per tank side, from TP (TN) to AP (AN)",
+        "[coil]", f"w_um = {tank.coil.w_um!r}", f"s_um = {tank.coil.s_um!r}", f"d_um = {tank.coil.d_um!r}",
+        f"turns = {tank.coil.turns}", "",
+        "# PMOS varactor bank per side: drain, source and well on VTUNE",
+        "[varactor]", f"w_um = {tank.varactor.w_um!r}", f"l_um = {tank.varactor.l_um!r}",
+        f"fingers = {tank.varactor.fingers}", f"count = {tank.varactor.count}", "",
+        "# cap_cmim from each tank node to its varactor gates",
+        "[coupling]", f"w_um = {tank.coupling.w_um!r}", f"l_um = {tank.coupling.l_um!r}",
+        f"count = {tank.coupling.count}", "",
+        "# rppd from each varactor gate node to VSS",
+        "[gate_bias]", f"w_um = {tank.gate_bias.w_um!r}", f"l_um = {tank.gate_bias.l_um!r}", "",
+        "# cap_cmim from AP and from AN to VSS",
+        "[bypass]", f"w_um = {tank.bypass.w_um!r}", f"l_um = {tank.bypass.l_um!r}",
+        f"count = {tank.bypass.count}", "",
+    ]
+    del text
+    return "\n".join(lines)
+
+
+# report
+
+def table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)), rule]
+    out += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)) for row in rows]
+    out.append(rule)
+    return "\n".join(out)
+
+
+def report(spec, chars, point):
+    sizes = point.sizes
+    predicted = point.predicted
+    out = []
+    lna = chars["tt"].sweeps["lna"].at_current(sizes["lna_current"], sizes["lna_w_um"])
+    out.append("Device figures at the planned bias (ngspice operating points)")
+    rows = []
+    for name, corner in chars.items():
+        point_lna = corner.sweeps["lna"].at_current(sizes["lna_current"], sizes["lna_w_um"])
+        rows.append([name, f"{point_lna['cgs'] / sizes['lna_w_um'] * 1e15:.3f}",
+                     f"{point_lna['gm'] / sizes['lna_current']:.1f}", f"{point_lna['gm'] * 1e3:.2f}",
+                     f"{point_lna['vgs']:.3f}", f"{corner.mim_f_per_um2 * 1e15:.3f}",
+                     f"{corner.rppd_ohm_per_square:.0f}"])
+    out.append(table(["corner", "Cgsw (fF/um)", "gm/Id (1/V)", "gm (mS)", "Vgs (V)", "MIM (fF/um2)",
+                      "rppd (ohm/sq)"], rows))
+    del lna
+
+    out.append("\nInput match, each half (Rs = %.0f ohm)" % (spec.source_ohm / 2))
+    rows = []
+    for name, pair in predicted["match"].items():
+        nominal, halved = pair["nominal"], pair["ls_halved"]
+        rows.append([name, f"{nominal['f0_hz'] / 1e6:.0f}", f"{nominal['re_zin']:.1f}",
+                     f"{nominal['s11_worst_db']:.1f}", f"{halved['s11_worst_db']:.1f}",
+                     "caught" if halved["s11_worst_db"] > spec.limit("s11").max else "missed",
+                     f"{nominal['gm_pin'] * 1e3:.1f}"])
+    out.append(table(["corner", "w0 (MHz)", "Re Zin (ohm)", "S11 worst (dB)", "Ls halved (dB)", "fault",
+                      "Gm (mS)"], rows))
+
+    out.append("\nLO span (predicted, MHz)")
+    rows = [[row["corner"], f"{row['lscale']:g}", f"{row['f_low_hz'] / 1e6:.0f}", f"{row['f_high_hz'] / 1e6:.0f}",
+             f"{row['low_margin_hz'] / 1e6:.0f}", f"{row['high_margin_hz'] / 1e6:.0f}",
+             f"{row['fixed_f'] * 1e15:.0f}"] for row in predicted["span"]]
+    out.append(table(["corner", "lscale", "VTUNE 1.2", "VTUNE 0", "low margin", "high margin",
+                      "fixed load (fF)"], rows))
+
+    out.append("\nDC column (V) and vds - vdsat margins (mV)")
+    names = list(next(iter(predicted["column"].values()))[0])
+    rows = [[node] + [f"{predicted['column'][corner][0][node]:.3f}" for corner in chars] for node in names]
+    margins = list(next(iter(predicted["column"].values()))[1])
+    rows += [[f"margin {device}"] + [f"{predicted['column'][corner][1][device] * 1e3:.0f}" for corner in chars]
+             for device in margins]
+    out.append(table(["node"] + list(chars), rows))
+
+    out.append("\nConversion gain per channel (dB)")
+    rows = [[name, f"{g['ideal_db']:.1f}", f"{g['transfer_db']:.1f}", f"{g['pole_db']:.1f}",
+             f"{g['pole_mhz']:.1f}", f"{g['commutation_db']:.1f}", f"{g['gain_db']:.1f}"]
+            for name, g in predicted["gain"].items()]
+    out.append(table(["corner", "Gm R/pi", "IF transfer", "IF pole", "pole (MHz)", "commutation", "gain"], rows))
+
+    out.append("\nIF impedance: least real part per side from 1 kHz to 30 MHz")
+    rows = [[name, f"{value[0]:.0f}", f"{value[1] / 1e6:.3g}"] for name, value in predicted["if_impedance"].items()]
+    out.append(table(["corner", "least Re (ohm)", "at (MHz)"], rows))
+
+    out.append("\nCurrent budget (mA)")
+    rows = [[name, f"{value * 1e3:.3f}"] for name, value in predicted["current"].items()]
+    out.append(table(["branch", "current"], rows))
+
+    out.append(f"\nCore loop gain at the slow corner: {sizes['loop_gain_slow']:.2f} "
+               f"(tank {sizes['tank_rp_slow_ohm']:.0f} ohm per side)")
+    for note in point.notes:
+        out.append(f"note: {note}")
+    return "\n".join(out)
+
+
+def run_name():
+    import datetime
+    import subprocess
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    process = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    commit = process.stdout.strip() if process.returncode == 0 else "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"run of {date}, commit {commit}{' with changes' if dirty else ''}"
+
+
+def fragment(text_report, source, out):
+    """The report as an RST fragment: each heading line becomes a rubric, tables stay as they are."""
+    lines = [f".. Generated by eggstack hand {source} --doc; rerun the command instead of editing.", "",
+             "Start point", "-----------", "",
+             f"The tables were printed by ``eggstack hand {source}`` ({run_name()}), which wrote "
+             f"``{out}``. Every figure is the solver's prediction.", ""]
+    for block in text_report.split("\n\n"):
+        block_lines = block.strip("\n").splitlines()
+        if block_lines and not block_lines[0].startswith("="):
+            heading = block_lines.pop(0)
+            lines += [f".. rubric:: {heading}", ""]
+        rest = [line for line in block_lines if not line.startswith(("note:", "Core loop gain"))]
+        lines += rest + [""]
+        lines += [line + "\n" for line in block_lines if line.startswith(("note:", "Core loop gain"))]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eggstack hand", description="start point of the QLMV cell")
+    parser.add_argument("spec", help="specification file, for example specs/l1_lowif.toml")
+    parser.add_argument("--out", default=str(DESIGN), help="design point to write (default design/qlmv.toml)")
+    parser.add_argument("--tank", default=str(TANK), help="tank design point (default design/tank.toml)")
+    parser.add_argument("--doc", help="also write the report as a document fragment, for example doc/start_point.rst")
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        spec = load_spec(args.spec)
+        tank = load_tank(args.tank)
+        corners = spice.corners(spec.limits_path)
+        chars, point, seconds = characterise_and_solve(spec, corners, tank, args.tank)
+        tt = chars["tt"]
+        entries = design_devices(spec, point, tt.mim_f_per_um2, tt.rppd_ohm_per_square)
+        source = relative(args.spec)
+        text = design_text(spec, point, entries, relative(args.tank), source)
+        text_report = report(spec, chars, point)
+        print(text_report)
+        if args.doc:
+            write_atomic(args.doc, fragment(text_report, source, relative(args.out)))
+            print(f"wrote {relative(args.doc)}")
+        if point.sizes["tank_moved"]:
+            write_atomic(args.tank, tank_text(point.sizes["tank"], source))
+            print(f"wrote {relative(args.tank)}")
+        write_atomic(args.out, text)
+        print(f"wrote {relative(args.out)}")
+    except EggstackError as error:
+        print(f"eggstack: {error}", file=sys.stderr)
+        return 1
+    print(f"ngspice {seconds:.1f} core-s, solver {time.process_time() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -63,7 +63,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 | `extract/` | Magic scripts of our own extraction |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table |
+| `doc/` | design notes (an overview of the cell and one document per part), the design review table |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
 
 Build output (GDS, extraction, raw files, logs) goes under `build/` and is never
