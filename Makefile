@@ -6,12 +6,16 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := tank
+SPEC := specs/l1_lowif.toml
 
-.PHONY: all tank netlist layout extract check-extracted study study-extracted signoff pytest test clean
+.PHONY: all cell tank hand dc-point benchmark netlist layout extract check-extracted study study-extracted signoff \
+	pytest test clean
 
-all: tank
+all: cell
 
-# main job: the tank from design point to study
+# main job: the tank from design point to study, then the whole cell's start point and its DC point
+cell: tank hand netlist dc-point
+
 tank: netlist layout extract check-extracted study
 
 # Python packages pinned in pyproject.toml
@@ -19,10 +23,23 @@ $(VENV)/bin/python:
 	python3.11 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
 
-netlist: $(CELLS:%=cells/%.spice)
+netlist: $(CELLS:%=cells/%.spice) cells/qlmv.spice
 
-cells/%.spice: design/%.toml eggstack/netlist.py eggstack/design.py | $(PYTHON)
-	$(PYTHON) -m eggstack.netlist design/$*.toml $@
+cells/tank.spice: design/tank.toml eggstack/netlist.py eggstack/design.py | $(PYTHON)
+	$(PYTHON) -m eggstack.netlist design/tank.toml $@
+
+cells/qlmv.spice: design/qlmv.toml design/tank.toml eggstack/qlmv.py eggstack/design.py | $(PYTHON)
+	$(PYTHON) -m eggstack.qlmv design/qlmv.toml $@
+
+# start point: rewrites design/qlmv.toml (and design/tank.toml where the tank must move)
+hand: | $(PYTHON)
+	$(PYTHON) -m eggstack.cli hand $(SPEC) --doc doc/start_point.rst
+	$(PYTHON) -m eggstack.netlist design/tank.toml cells/tank.spice
+	$(PYTHON) -m eggstack.qlmv design/qlmv.toml cells/qlmv.spice
+
+# the schematic's DC point at every corner beside the hand prediction
+dc-point: netlist | $(PYTHON)
+	$(PYTHON) -m eggstack.dcpoint
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -48,6 +65,9 @@ study-extracted: extract | $(PYTHON)
 
 signoff: netlist layout extract
 	signoff run signoff/qlmv.toml
+
+benchmark: netlist layout extract | $(PYTHON)
+	$(PYTHON) -m eggstack.benchmark
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -rxX

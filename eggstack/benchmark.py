@@ -29,6 +29,9 @@ def steps(python):
         ("extract", [python, "-m", "eggstack.extract", "tank"]),
         ("check-extracted", [python, "-m", "eggstack.study", "--impedance"]),
         ("tank bench, tt, lscale 1", [python, "-m", "eggstack.study", "--one", "tt", "1.0"]),
+        ("hand", [python, "-m", "eggstack.cli", "hand", "specs/l1_lowif.toml", "--out", "build/hand/qlmv.toml",
+                  "--tank", "build/hand/tank.toml"]),
+        ("op bench, tt", ["signoff", "sim", "signoff/qlmv.toml", "op", "--schematic", "--corner", "tt"]),
         ("signoff run", ["signoff", "run", "signoff/qlmv.toml"]),
     ]
 
@@ -64,6 +67,9 @@ def commit():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     chosen = set(argv)
+    (ROOT / "build" / "hand").mkdir(parents=True, exist_ok=True)
+    tank = ROOT / "build" / "hand" / "tank.toml"
+    tank.write_text((ROOT / "design" / "tank.toml").read_text())
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     try:
         name = commit()

@@ -13,7 +13,6 @@ CELLS = ("tank",)
 
 # steps of the plan that have no code yet, with their pending row
 NOT_BUILT = {
-    "hand": "plan:step:hand",
     "size": "plan:step:size",
     "verify": "plan:step:verify",
     "views": "plan:step:views",
@@ -55,8 +54,10 @@ def layout(cell):
 
 def signoff():
     from eggstack.netlist import write_tank
+    from eggstack.qlmv import write_qlmv
 
     write_tank(ROOT / "design" / "tank.toml", ROOT / "cells" / "tank.spice")
+    write_qlmv(ROOT / "design" / "qlmv.toml", ROOT / "cells" / "qlmv.spice")
     for cell in CELLS:
         layout(cell)
         run_tool([sys.executable, "-m", "eggstack.extract", cell], f"extraction of {cell}")
@@ -68,8 +69,13 @@ def signoff():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] == "hand":
+        from eggstack import hand
+        return hand.main(argv[1:])
     parser = argparse.ArgumentParser(prog="eggstack", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("hand", help="start point of the QLMV cell from a specification file (eggstack hand -h)")
     for name in NOT_BUILT:
         commands.add_parser(name, help=f"not built yet ({NOT_BUILT[name]})")
     layout_parser = commands.add_parser("layout", help="build the GDS of a cell under build/gds")

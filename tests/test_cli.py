@@ -4,7 +4,7 @@ from eggstack import benchmark, cli
 from eggstack.errors import EggstackError
 
 
-@pytest.mark.parametrize("command", ["hand", "size", "verify", "views"])
+@pytest.mark.parametrize("command", ["size", "verify", "views"])
 def test_commands_not_built_exit_2_and_name_their_row(command, capsys):
     assert cli.main([command]) == 2
     assert f"plan:step:{command}" in capsys.readouterr().err
@@ -36,3 +36,11 @@ def test_benchmark_counts_child_cpu_time():
     core, wall = benchmark.measure("spin", ["python3", "-c", "sum(i * i for i in range(3_000_000))"])
     assert core > 0.05
     assert wall > 0
+
+
+def test_hand_with_a_missing_specification_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "qlmv.toml"
+    assert cli.main(["hand", str(tmp_path / "nothere.toml"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "nothere.toml: file not found" in error
+    assert not out.exists()

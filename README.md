@@ -2,20 +2,33 @@
 
 eggstack sizes stacked current-reuse RF receiver cells on IHP SG13G2 with its
 1.2 V devices. Its first product is the quadrature LNA-mixer-VCO (QLMV) cell for
-GPS L1. The first block built is the QVCO's LC tank: two kit inductors, PMOS
-varactor banks and the A-node bypass, taken from a design point to a netlist, a
-layout, our own extracted netlist and sign-off.
+GPS L1. The QVCO's LC tank is built from a design point to a netlist, a layout,
+our own extracted netlist and sign-off. The whole cell exists as a schematic at
+the start point that `eggstack hand` solves from the specification file
+`specs/l1_lowif.toml`, and reaches its DC point at every corner.
 
 ## Quick start
 
 On a fresh machine with the tools below, from a clone of this repository:
 
-    make tank
+    make cell
 
 The first make sets up build/venv with the Python packages pinned in
-`pyproject.toml`. `make tank` then writes the tank's netlist from `design/tank.toml`, draws its layout
-(build/gds/tank.gds), extracts it (build/extract/tank.spice) and prints the tank
-study: the LO frequency over VTUNE at every corner and inductance scale.
+`pyproject.toml` and installs eggstack into it. `make cell` first builds the
+tank: its netlist from `design/tank.toml`, its layout (build/gds/tank.gds), its
+extraction (build/extract/tank.spice) and the tank study, the LO frequency over
+VTUNE at every corner and inductance scale. It then runs
+
+    eggstack hand specs/l1_lowif.toml
+
+which prints the start point with its predicted figures and writes
+`design/qlmv.toml`, writes the cell's netlist `cells/qlmv.spice`, and runs the DC
+bench at every corner beside the prediction (`doc/dc_point.rst`).
+
+The `eggstack` command lives in `build/venv/bin`. To type the commands as they
+are written here, put it on the PATH once per shell:
+
+    export PATH=$PWD/build/venv/bin:$PATH
 
 The tests and sign-off run with
 
@@ -45,17 +58,19 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 
 | Command | What it does |
 |---|---|
+| `eggstack hand SPEC [--out FILE] [--doc FILE]` | solves the report's equations for the start point, prints it with its predicted match, LO span, DC column, gain and current at every corner, and writes `design/qlmv.toml` |
 | `eggstack layout [CELL]` | builds the GDS of a cell from its design point |
 | `eggstack extract [CELL]` | writes our own extracted netlist of a cell |
 | `eggstack study [--extracted]` | runs the tank tuning study at every corner and inductance scale, on the schematic or on the own extracted netlist |
 | `eggstack signoff` | builds what sign-off reads, runs `signoff run signoff/qlmv.toml` and returns its verdict |
-| `eggstack hand`, `size`, `verify`, `views` | not built yet; each exits with status 2 and names its row in `signoff/pending` |
+| `eggstack size`, `verify`, `views` | not built yet; each exits with status 2 and names its row in `signoff/pending` |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `eggstack/` | the Python package |
+| `specs/` | specification files: targets, start-point rules and search bounds |
 | `design/` | design points, one TOML file per cell |
 | `cells/` | schematic netlists written from the design points |
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 |
