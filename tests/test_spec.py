@@ -170,8 +170,9 @@ def test_missing_limits_key_fails(tmp_path):
     fails(edited(tmp_path, ('limits = "signoff/qlmv.limits.toml"\n', "")), "has no 'limits'")
 
 
-def test_typo_in_a_key_fails():
-    fails(CASES / "spec_typo_key.toml", "[hand] margin_lan_v is not a known key", "did you mean 'margin_lna_v'")
+def test_typo_in_a_key_fails(tmp_path):
+    fails(edited(tmp_path, ("margin_lna_v =", "margin_lan_v =")), "[hand] margin_lan_v is not a known key",
+          "did you mean 'margin_lna_v'")
 
 
 def test_extra_key_fails(tmp_path):
@@ -244,8 +245,8 @@ def test_bounds_least_not_below_greatest_fail(tmp_path, value):
 
 # the limits file
 
-def test_missing_limits_file_fails():
-    path = CASES / "spec_missing_limits.toml"
+def test_missing_limits_file_fails(tmp_path):
+    path = edited(tmp_path, ('limits = "signoff/qlmv.limits.toml"', 'limits = "signoff/nothere.limits.toml"'))
     fails(path, "limits = 'signoff/nothere.limits.toml'", str(ROOT / "signoff" / "nothere.limits.toml"),
           "file not found")
 
