@@ -240,7 +240,10 @@ def load_qlmv(path="design/qlmv.toml", root=None):
     tank_path = Path(tank_file)
     if not tank_path.is_absolute():
         tank_path = (Path(root) if root else Path(__file__).resolve().parent.parent) / tank_path
-    tank = load_tank(tank_path)
+    try:
+        tank = load_tank(tank_path)
+    except EggstackError as error:
+        raise EggstackError(path, f"[cell] tank = {tank_file!r}: {error}") from None
     unknown = sorted(set(data) - set(QLMV_GROUPS) - {"cell"})
     if unknown:
         raise EggstackError(path, f"unknown table [{unknown[0]}]")

@@ -28,7 +28,6 @@ TANK = ROOT / "design" / "tank.toml"
 FINGER_UM = 5.0
 LG_OUTER_MAX_UM = 400.0
 LS_OUTER_MAX_UM = 200.0
-CORNER_TEMPERATURE = {"tt": 27.0}
 
 
 @dataclass
@@ -89,7 +88,7 @@ def drain_ohm(corner, switch_w_um, switch_current):
     return 1 / (4 * (point["gm"] + point["gmb"] + point["gds"]))
 
 
-def size_match(spec, corner, lna_w_um, current, switch_w_um, mim):
+def size_match(spec, corner, lna_w_um, current, switch_w_um):
     """Cex, DC block, gate bias, Lg and Ls for Re Zin = Rs and Im Zin = 0 at the RF, at the typical corner."""
     hand = spec.hand
     rs = spec.source_ohm / 2
@@ -157,8 +156,12 @@ def size_match(spec, corner, lna_w_um, current, switch_w_um, mim):
             "lg": lg_geometry, "ls": ls_geometry, "device": point}
 
 
-def match_at(spec, corner, sizes, mim_ratio, ls_scale=1.0, temperature=27.0):
-    """Input half at one corner: resonance, Re Zin, worst S11 and Gm at the RF."""
+def match_at(spec, corner, sizes, mim_ratio, ls_scale=1.0, temperature=27.0, resonant=True):
+    """Input half at one corner: resonance, Re Zin, worst S11 and Gm at the RF.
+
+    With resonant set, an input whose reactance does not cross zero between half and twice the RF
+    fails; without it (the Ls-halved fault) w0 and Re Zin are left out.
+    """
     current = sizes["lna_current"]
     _, device = lna_device(corner, sizes["lna_w_um"], current)
     half = match.Half(device, sizes["cex"] * mim_ratio, sizes["block"] * mim_ratio,
@@ -167,9 +170,12 @@ def match_at(spec, corner, sizes, mim_ratio, ls_scale=1.0, temperature=27.0):
                       sizes["lg"], sizes["ls"], ls_scale=ls_scale, temperature=temperature)
     rs = spec.source_ohm / 2
     found = match.resonance(half, 0.5 * spec.rf_hz, 2.0 * spec.rf_hz)
+    if found is None and resonant:
+        raise EggstackError(spec.path, f"the LNA input has no series resonance between {0.5 * spec.rf_hz / 1e6:g} "
+                                       f"and {2 * spec.rf_hz / 1e6:g} MHz at {corner.name}")
     worst = match.worst_s11_db(half, spec.match_band_hz, rs)
     zin, gm_pin = match.solve(half, spec.rf_hz)
-    return {"f0_hz": found[0] if found else float("nan"), "re_zin": found[1] if found else float("nan"),
+    return {"f0_hz": found[0] if found else None, "re_zin": found[1] if found else None,
             "s11_worst_db": worst[0], "s11_at_hz": worst[1], "gm_pin": abs(gm_pin), "zin": zin}
 
 
@@ -200,7 +206,7 @@ def series(first, second):
     return first * second / (first + second)
 
 
-def lo_frequency(coil, lscale, capacitance, a_node, temperature):
+def lo_frequency(coil, lscale, capacitance, a_node):
     """LO of one side: the coil model with the A node's reactance in series, solved for its own frequency."""
     w, s, d, turns = coil
     frequency = 1 / (2 * math.pi * math.sqrt(inductor.wheeler_inductance(w, s, d, turns) * lscale * capacitance))
@@ -229,8 +235,8 @@ def tank_span(spec, chars, sizes, tank):
         parts, varactor, a_node = tank_capacitances(spec, corner, sizes, tank, mim)
         fixed = sum(parts.values())
         for lscale in spec.lscales:
-            high = lo_frequency(coil, lscale, fixed + varactor[0.0], a_node, 27.0)
-            low = lo_frequency(coil, lscale, fixed + varactor[1.2], a_node, 27.0)
+            high = lo_frequency(coil, lscale, fixed + varactor[0.0], a_node)
+            low = lo_frequency(coil, lscale, fixed + varactor[1.2], a_node)
             rows.append({"corner": name, "lscale": lscale, "f_low_hz": low, "f_high_hz": high,
                          "low_margin_hz": low_max - low, "high_margin_hz": high - high_min,
                          "fixed_f": fixed, "a_node_f": a_node})
@@ -246,9 +252,9 @@ def tank_resistance(spec, corner, sizes, tank, lscale, vtune):
     mim = corner.mim_f_per_um2
     parts, varactor, a_node = tank_capacitances(spec, corner, sizes, tank, mim)
     coil = (tank.coil.w_um, tank.coil.s_um, tank.coil.d_um, tank.coil.turns)
-    frequency = lo_frequency(coil, lscale, sum(parts.values()) + varactor[vtune], a_node, 27.0)
+    frequency = lo_frequency(coil, lscale, sum(parts.values()) + varactor[vtune], a_node)
     omega = 2 * math.pi * frequency
-    temperature = {"tt": 27.0, "slow": 85.0, "fast": -40.0}.get(corner.name, 27.0)
+    temperature = corner.temperature
     model = inductor.pi_model(*coil, frequency=frequency, lscale=lscale)
     model["r"] = inductor.series_resistance(*coil, frequency, temperature)
     coil_path = 1 / (model["r"] + 1j * omega * model["l"] + 1 / (1j * omega * a_node))
@@ -392,7 +398,7 @@ def if_impedance(spec, corner, sizes, frequencies):
 
 # the whole start point
 
-def characterise_and_solve(spec, corners, tank, tank_path=TANK, build=devices.BUILD):
+def characterise_and_solve(spec, corners, tank, build=devices.BUILD):
     """Two passes: the second characterises the LNA, its replica and M_b at the finger width the first chose."""
     voltages = initial_voltages(spec)
     varactor = {"w_um": tank.varactor.w_um, "l_um": tank.varactor.l_um, "fingers": tank.varactor.fingers}
@@ -403,7 +409,7 @@ def characterise_and_solve(spec, corners, tank, tank_path=TANK, build=devices.BU
         chars, spent = devices.characterise_all(corners, spec.lo_hz, spec.hand["lo_peak_v"] / 2, varactor,
                                                 build=build, lna_finger_um=finger, lna_fingers=fingers, **voltages)
         seconds += spent
-        point = solve(spec, chars, tank, tank_path)
+        point = solve(spec, chars, tank)
         finger = point.sizes["finger_um"]
     return chars, point, seconds
 
@@ -429,7 +435,7 @@ def snap(value, grid=0.01):
     return round(round(value / grid) * grid, 6)
 
 
-def solve(spec, chars, tank, tank_path=TANK):
+def solve(spec, chars, tank):
     """Sizes and predictions of the start point."""
     hand = spec.hand
     point = Point()
@@ -469,8 +475,7 @@ def solve(spec, chars, tank, tank_path=TANK):
     sizes["lna_drain_v"] = voltages["lna_drain_v"]
 
     # input match
-    matched = size_match(spec, tt, sizes["lna_w_um"], sizes["lna_current"], sizes["switch_w_um"],
-                         tt.mim_f_per_um2)
+    matched = size_match(spec, tt, sizes["lna_w_um"], sizes["lna_current"], sizes["switch_w_um"])
     sizes.update(cex=matched["cex"], block=matched["block"], gate_bias=matched["gate_bias"],
                  lg=matched["lg"], ls=matched["ls"])
 
@@ -512,6 +517,7 @@ def solve(spec, chars, tank, tank_path=TANK):
     # cores and coupling devices, sized against the tank loss at the slow corner
     sizes["core_current"] = tail_current / 4
     sizes["coupling_bias_v"] = hand["coupling_bias_v"]
+    sizes["gate_bias_offset_v"] = hand["gate_bias_offset_v"]
     sizes["varactor_unit_w_um"] = tank.varactor.w_um
     unit = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], 1.0)
     ron_per_um = (tt.sweeps["coupling"].role.source - tt.sweeps["coupling"].role.drain) / unit["ids"]
@@ -572,7 +578,32 @@ def solve(spec, chars, tank, tank_path=TANK):
     }
 
     predict(spec, chars, point)
+    for name, value in bounded(sizes, tt).items():
+        least, greatest = spec.bounds[name]
+        if not least <= value <= greatest:
+            point.notes.append(f"{name} = {value:.4g} lies outside the search bounds [{least:g}, {greatest:g}]")
     return point
+
+
+def bounded(sizes, corner):
+    """The start point's values of the search variables, in the units of [bounds]."""
+    tank = sizes["tank"]
+    return {
+        "lna_w_um": sizes["lna_w_um"],
+        "cex_pf": sizes["cex"] * 1e12,
+        "lg_turns": sizes["lg"][3],
+        "ls_turns": sizes["ls"][3],
+        "switch_w_um": sizes["switch_w_um"],
+        "core_w_um": sizes["core_w_um"],
+        "coupling_w_um": sizes["coupling_w_um"],
+        "varactor_units": tank.varactor.count,
+        "a_bypass_pf": tank.bypass.w_um * tank.bypass.l_um * tank.bypass.count * corner.mim_f_per_um2 * 1e12,
+        "load_r_kohm": sizes["load_r_ohm"] / 1e3,
+        "load_l_um": sizes["load_l_um"],
+        "gate_bias_offset_v": sizes["gate_bias_offset_v"],
+        "coupling_bias_v": sizes["coupling_bias_v"],
+        "mirror_ratio": sizes["mirror_ratio"],
+    }
 
 
 def place_tank(spec, chars, sizes, tank):
@@ -608,11 +639,11 @@ def predict(spec, chars, point):
     frequencies = [1e3 * 10 ** (k / 10) for k in range(0, 46)]
     frequencies = [f for f in frequencies if f <= 30e6 * 1.0001]
     for name, corner in chars.items():
-        temperature = {"tt": 27.0, "slow": 85.0, "fast": -40.0}.get(name, 27.0)
+        temperature = corner.temperature
         mim_ratio = corner.mim_f_per_um2 / tt.mim_f_per_um2
         predicted["column"][name] = column(spec, corner, sizes)
         nominal = match_at(spec, corner, sizes, mim_ratio, 1.0, temperature)
-        halved = match_at(spec, corner, sizes, mim_ratio, 0.5, temperature)
+        halved = match_at(spec, corner, sizes, mim_ratio, 0.5, temperature, resonant=False)
         predicted["match"][name] = {"nominal": nominal, "ls_halved": halved}
         predicted["gain"][name] = gain(spec, corner, sizes, nominal["gm_pin"], spec.hand["lo_peak_v"])
         predicted["if_impedance"][name] = if_impedance(spec, corner, sizes, frequencies)
@@ -764,7 +795,6 @@ def design_text(spec, point, entries, tank_file, source):
 
 
 def tank_text(tank, source):
-    text = (ROOT / "design" / "tank.toml").read_text() if tank.path.is_file() else ""
     lines = [
         "# Design point of the QVCO tank, one core's resonator.",
         f"# The varactor bank was placed by eggstack hand from {source}.",
@@ -786,7 +816,6 @@ def tank_text(tank, source):
         "[bypass]", f"w_um = {tank.bypass.w_um!r}", f"l_um = {tank.bypass.l_um!r}",
         f"count = {tank.bypass.count}", "",
     ]
-    del text
     return "\n".join(lines)
 
 
@@ -805,7 +834,6 @@ def report(spec, chars, point):
     sizes = point.sizes
     predicted = point.predicted
     out = []
-    lna = chars["tt"].sweeps["lna"].at_current(sizes["lna_current"], sizes["lna_w_um"])
     out.append("Device figures at the planned bias (ngspice operating points)")
     rows = []
     for name, corner in chars.items():
@@ -816,7 +844,6 @@ def report(spec, chars, point):
                      f"{corner.rppd_ohm_per_square:.0f}"])
     out.append(table(["corner", "Cgsw (fF/um)", "gm/Id (1/V)", "gm (mS)", "Vgs (V)", "MIM (fF/um2)",
                       "rppd (ohm/sq)"], rows))
-    del lna
 
     out.append("\nInput match, each half (Rs = %.0f ohm)" % (spec.source_ohm / 2))
     rows = []
@@ -910,7 +937,7 @@ def main(argv=None):
         spec = load_spec(args.spec)
         tank = load_tank(args.tank)
         corners = spice.corners(spec.limits_path)
-        chars, point, seconds = characterise_and_solve(spec, corners, tank, args.tank)
+        chars, point, seconds = characterise_and_solve(spec, corners, tank)
         tt = chars["tt"]
         entries = design_devices(spec, point, tt.mim_f_per_um2, tt.rppd_ohm_per_square)
         source = relative(args.spec)

@@ -136,9 +136,39 @@ def resonance(half, low_hz, high_hz, points=400):
     return None
 
 
+GAMMA_FLOOR = 1e-15
+
+
 def s11_db(zin, reference_ohm):
+    """Reflection in dB; an exact match reads as the floor of -300 dB."""
     gamma = (zin - reference_ohm) / (zin + reference_ohm)
-    return 20 * math.log10(abs(gamma))
+    return 20 * math.log10(max(abs(gamma), GAMMA_FLOOR))
+
+
+# The unit device's capacitance per width differs a little from that of the many-finger LNA, and the
+# solver works at the planned bias rather than the one the cell settles at, so w0 may be 5 % off and
+# Re Zin 20 %. A factor of 2 in Cgs moves w0 by a factor of 1.41 and swapped coils leave no resonance
+# near the RF at all, so these faults stay well outside the bounds.
+W0_TOLERANCE = 0.05
+RE_ZIN_TOLERANCE = 0.20
+
+
+def disagreements(predicted, simulated):
+    """Figures of a predicted input half that miss an .ac run by more than their tolerance.
+
+    predicted holds f0_hz and re_zin, simulated the bench's f0_mhz and re_zin_ohm; a figure that is
+    missing or not a number disagrees.
+    """
+    f0 = predicted["f0_hz"]
+    pairs = {"w0": (None if f0 is None else f0 / 1e6, simulated["f0_mhz"], "MHz", W0_TOLERANCE),
+             "Re Zin": (predicted["re_zin"], simulated["re_zin_ohm"], "ohm", RE_ZIN_TOLERANCE)}
+    missed = {}
+    for figure, (value, measured, unit, tolerance) in pairs.items():
+        if value is None:
+            missed[figure] = f"{figure} not predicted (no resonance), {measured:.1f} {unit} simulated"
+        elif not abs(value / measured - 1) <= tolerance:
+            missed[figure] = f"{figure} {value:.1f} {unit} predicted, {measured:.1f} {unit} simulated"
+    return missed
 
 
 def worst_s11_db(half, band_hz, reference_ohm, points=41):
