@@ -11,9 +11,10 @@ tank.
 The cell
 --------
 
-The whole-cell schematic and its start point are described in doc/cell.rst and
-doc/lna.rst. Neither document is written yet, and each gets its row in the
-table below when it is added.
+The whole-cell schematic as built, its ports, bias and DC point at every
+corner are described in The QLMV cell. The rules by which ``eggstack hand``
+sizes it, the start point's predicted figures and their check against ngspice
+are in Start point (eggstack hand).
 
 Documents
 ---------
@@ -44,6 +45,16 @@ Each part of the cell gets a document of its own as it is built.
      - doc/flow.rst
      - The core-seconds of each step of the flow, and what sign-off passes and
        what stands open
+   * - The QLMV cell
+     - doc/cell.rst
+     - The whole-cell schematic, its subcircuits, ports and I/Q sequence, the
+       bias, IF loads, QVCO core and start-up circuit, and the DC point at
+       every corner against the prediction
+   * - Start point (eggstack hand)
+     - doc/hand.rst
+     - How the start-point solver characterises the devices and sizes the
+       cell, its predictions, the start point's tables and the input match
+       against ngspice
    * - Design review findings
      - doc/design_review.rst
      - The findings of the reviews of the plan, and the test or run that carries

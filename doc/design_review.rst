@@ -29,10 +29,12 @@ First review
      - Core gates are AC-coupled through cap_cmim after the coupling PMOS and
        biased through rppd from their own bias node, with the high-pass corner
        near 100 MHz or higher.
-     - Not built yet. The match bench's IF impedance run (positive real part
-       from 1 kHz to 100 MHz at every corner) and the start-up bench's IF offset
-       under 10 mV will carry it (plan:cell:qvco, plan:bench:match,
-       plan:bench:startup).
+     - The core gates are AC-coupled in qlmv_core (The QLMV cell, section
+       QVCO core). ``benches/op.sp`` drives a differential current into each
+       IF pair from 1 kHz to 30 MHz at every corner, and the least real part
+       per side is positive, 40 to 55 ohm (The QLMV cell, section DC point at
+       every corner). The start-up bench's settled IF offset under 10 mV
+       still waits for plan:bench:startup.
    * - R2
      - From the DC operating point the start-up capacitor is already charged,
        so the cell rests at balance and no LO appears (3e-14 V after 1 us in a
@@ -61,9 +63,12 @@ First review
      - About 20 to 25 pF per A node, counted in series with each coil in the
        tank equation, and the IF pole budgeted in gain and phase.
      - The tank carries the bypass (design/tank.toml, about 20 to 25 pF per
-       side), and the tank study runs with it. The hand-point test of the LO at
-       VTUNE 0 and 1.2 V waits for plan:step:hand, and the A-node LO amplitude
-       for plan:bench:conversion.
+       side), and the tank study runs with it. The start-point solver counts
+       the A node's reactance in series with each coil and predicts the LO at
+       VTUNE 0 and 1.2 V at every corner and lscale (Start point (eggstack
+       hand), section Tank). Its comparison with the tuning bench within 2 %
+       waits for plan:bench:tuning, and the A-node LO amplitude for
+       plan:bench:conversion.
    * - R5
      - A 3 MHz current injected at the mixer outputs reaches the IF outputs at
        only 0.74 to 0.82 of its value, so the planned 27.3 dB ends near 24.4 to
@@ -71,8 +76,11 @@ First review
      - major
      - About 30 dB of ideal Gm R / pi (input Q near 2.5, IF load near
        1.6 kohm per side), budgeted with transfer, pole and commutation losses.
-     - Not built yet: the hand point's predicted gain against the conversion
-       bench within 1 dB (plan:step:hand, plan:bench:conversion).
+     - The start-point solver predicts the gain with the transfer, pole and
+       commutation losses, 24.2 to 24.8 dB over the corners (Start point
+       (eggstack hand), sections Conversion gain and Start point). Holding it
+       against the conversion bench within 1 dB waits for
+       plan:bench:conversion.
    * - R6
      - At ss and 85 C the saturation voltages leave 0.09 V for the IF swing,
        M_b falls into triode and the 1:105 mirror gives 0.93 to 1.29 mA
@@ -81,9 +89,11 @@ First review
      - DC margins become constraints at every corner, the core gates sit about
        0.1 V above the tank DC, and the stack current comes from a replica of
        M_b and one LNA device fed from IREF.
-     - Not built yet: the match bench's operating-point margins, held by the
-       search at every corner (plan:cell:lna, plan:bench:match,
-       plan:step:size).
+     - The stack current comes from the level-shifted replica (The QLMV
+       cell, section Bias). ``benches/op.sp`` prints the vds - vdsat margins
+       at every corner beside the solver's prediction, and every margin meets
+       its rule (The QLMV cell, section DC point at every corner). Holding the
+       margins as constraints of the search waits for plan:step:size.
    * - R7
      - With the varactor gate on the tank DC and 0.3 V of LO, the capacitance
        is least near VTUNE 0.9 to 1.1 V and rises again by 1.2 V, so the LO
@@ -126,7 +136,11 @@ First review
      - Geometries are quoted from the model, and the hand solver adds the coil
        series resistance to Re Zin.
      - tests/test_inductor.py (the 8.3 nH case and the second calculation
-       from the drawn segments). The Re Zin part waits for plan:step:hand.
+       from the drawn segments). The start-point solver's nodal model adds the
+       coils' series resistance through our inductor2 model, and
+       tests/test_hand.py holds its w0 and Re Zin against an ngspice .ac run
+       of the whole schematic (Start point (eggstack hand), section Check
+       against ngspice).
    * - R11
      - The off start-up device draws -40 to -77 pA, which reads as a missing
        unit prefix in uA and cannot be probed by name after extraction.
@@ -197,3 +211,101 @@ that carries it.
        the model's substrate network, and a test compares the extracted coil's
        Q with the schematic model at oxide=1 (Own extraction of the tank,
        sections Method and Results).
+
+Review of 2026-12-20
+--------------------
+
+The plan was read again with the tank as built and the three issues that build
+the whole cell at schematic level, and each case was shown with small ngspice
+runs of the tank study's circuit and of single switches at the three corners.
+The fix is what the plan now says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by
+   * - D1
+     - The CI search's short form cannot fit its allotment. With about 50
+       transistor instances at 10 to 13.5 core-seconds per instance for 2 us at
+       5 ps, 72 short transients at the tuning step cost 5,400 to 7,300
+       core-seconds and 24 two-tone records of 1 us another 1,500 to 2,000,
+       against 1,500 in all. A 0.3 us transient cannot hold the 0.2 us
+       start-up and two 80 ns trim points either.
+     - blocker
+     - The size step measures one candidate's cost first and builds the short
+       form from it. Every candidate still runs every corner, with analyses
+       cheap enough for 24 evaluations, and the short form's choice is never
+       the design that is signed off.
+     - Not built yet. It waits for the search (plan:step:size,
+       plan:step:size_ci).
+   * - D2
+     - An .ac run of the tank study's circuit (1 pF gate couplers, 1.5 kohm
+       bias, corner near 96 MHz) with a differential current into the A nodes
+       is positive at 1 kHz but crosses zero at 51 to 58 MHz and reads -14 to
+       -30 ohm at 100 MHz. Halving the bias resistor passes only narrowly, and
+       it lowers the least LO peak from 0.303 to 0.237 V (slow, lscale 0.9)
+       and the IF pole from 5.35 to 4.2 MHz.
+     - major
+     - The check is for the latch at DC and the IF, so it covers 1 kHz to
+       30 MHz, ten times the IF, at every corner. Above the coupling corner the
+       negative resistance is the oscillator's own and reaches the IF outputs
+       only through the bypass. The start-up bench fails on a settled
+       oscillation at any frequency other than the LO's, and the solver counts
+       the core's negative capacitance at the A node in the IF pole.
+     - ``benches/op.sp`` checks 1 kHz to 30 MHz at every corner (The QLMV
+       cell, section DC point at every corner). The solver's IF pole includes
+       the core's negative capacitance and lies at 6.0 to 6.5 MHz (Start point
+       (eggstack hand), sections Conversion gain and Start point). The
+       start-up bench's check for a settled oscillation at another frequency
+       waits for plan:bench:startup.
+   * - D3
+     - Even in short forms the specification benches exceed the schematic
+       budget. Tuning at the fine step over 9 runs costs 990 to 1,340
+       core-seconds, conversion over 13 runs 690 to 920, two-tone over 3 runs
+       280 to 380 and compression over 3 runs 640 to 860, or 2,700 to 3,600
+       with start-up against 2,500, before fault reruns and extraction.
+     - major
+     - Each bench issue measures one run of each bench at each step before it
+       fixes the bench's form, and records the table. The CI allocation is set
+       from those measurements. The two-tone record stays at 1 us, and the
+       tuning bench may run at a coarser fixed step if its frequency is
+       corrected for the trapezoidal rule's warp and the correction is checked
+       against the 5 ps sweep at every corner.
+     - Not built yet. It waits for the bench issues (plan:bench:tuning,
+       plan:bench:conversion, plan:bench:twotone, plan:bench:compression,
+       plan:bench:startup, plan:bench:match).
+   * - D4
+     - Once 10 to 15 ohm of Lg resistance is counted in the 50 ohm, a centred
+       match at Q 2 or 2.5 gives a worst S11 of -11.4 to -12.8 dB over the
+       band with Ls halved, which meets the row. Without the coil resistance
+       the same fault read -9.0 dB and was caught.
+     - major
+     - ``eggstack hand`` predicts the S11 with Ls halved at every corner
+       before the fault is added. spec:s11 fails if any corner fails. If none
+       does, the fault is a listed miss, and the design is never narrowed to
+       catch it.
+     - The solver's prediction with Ls halved is -20.0 dB at tt, -23.7 dB at
+       slow and -14.7 dB at fast, so the fault is predicted to be missed at
+       every corner (Start point (eggstack hand), section S11 with Ls halved).
+       The fault itself waits for plan:fault:ls_halved.
+   * - noted
+     - With the body effect, a switch with its source near 0.43 V has a
+       threshold of 0.448 to 0.501 V, so its overdrive at a 0.96 V gate is
+       0.03 to 0.08 V. It still commutates fully at 0.25 V of differential LO,
+       but a 70 mV drop needs 96 to 144 um, and the two switch gates on each
+       tank node load it with 0.31 to 0.38 pF, most of the 0.45 pF that the
+       tank study allowed for every fixed load.
+     - noted, not a fault
+     - The tank is sized against the loads of the devices actually chosen.
+     - The solver sizes the switches from the DC drop at their real
+       gate-source voltage, with the unit's source at the LNA drain so that
+       the body effect is counted, and counts their large-signal gate
+       capacitance in the tank's fixed load (Start point (eggstack hand),
+       sections Switches and Tank). The design point has 145 um switches, and
+       the fixed load per tank side is 454 to 526 fF over the corners (Start
+       point (eggstack hand), section Start point).

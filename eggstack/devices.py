@@ -107,6 +107,7 @@ def roles(load_l_um=0.5, tank_v=0.96, gate_v=1.06, core_source_v=0.5, lna_drain_
         Role("tail", "sg13_lv_nmos", 0.13, many, tail_v, 0.0, "0", 0.2, 0.9, lna_finger_um),
         Role("replica", "sg13_lv_nmos", 0.13, 1, replica_v + 0.3, replica_v, "0", replica_v + 0.2, replica_v + 0.9,
              lna_finger_um),
+        Role("cmfb_tail", "sg13_lv_nmos", 0.13, many, tank_v - 0.5, 0.0, "0", 0.2, 0.9, lna_finger_um),
         Role("core", "sg13_lv_nmos", 0.13, many, tank_v, core_source_v, "0", 0.8, 1.3),
         Role("switch", "sg13_lv_nmos", 0.13, many, core_source_v, lna_drain_v, "0", 0.6, 1.4),
         Role("load", "sg13_lv_pmos", load_l_um, many, tank_v, vdd, "s", 0.0, 0.9),

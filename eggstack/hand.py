@@ -99,8 +99,8 @@ def size_match(spec, corner, lna_w_um, current, switch_w_um):
     if cex < 0:
         raise EggstackError(spec.path, f"[hand] input_q {hand['input_q']}: the LNA device alone holds "
                                        f"{device.cgs * 1e15:.0f} fF, above the {total * 1e15:.0f} fF wanted")
-    block = 2 / (omega * rs)
-    gate_bias = 20 * rs * 20
+    block = 1 / (omega * rs * hand["block_x_over_rs"])
+    gate_bias = hand["lna_gate_bias_kohm"] * 1e3
     drain = drain_ohm(corner, switch_w_um, current / 4)
 
     ls = rs * total / device.gm
@@ -127,7 +127,8 @@ def size_match(spec, corner, lna_w_um, current, switch_w_um):
 
     # Newton on the two inductances for Zin = Rs at the RF
     for _ in range(40):
-        zin = match.solve(half(lg, ls), spec.rf_hz)[0]
+        current_half = half(lg, ls)
+        zin = match.solve(current_half, spec.rf_hz)[0]
         error = (zin.real - rs, zin.imag)
         if abs(error[0]) < 0.05 and abs(error[1]) < 0.05:
             break
@@ -145,8 +146,7 @@ def size_match(spec, corner, lna_w_um, current, switch_w_um):
         ls = min(max(ls - delta_ls, ls * 0.5), ls * 2.0)
     else:
         raise EggstackError(spec.path, f"the input match did not converge (Zin {zin.real:.1f}{zin.imag:+.1f}j ohm)")
-    lg_geometry = geometry("lg", lg)
-    ls_geometry = geometry("ls", ls)
+    lg_geometry, ls_geometry = current_half.lg, current_half.ls
     for geometry, name in ((lg_geometry, "Lg"), (ls_geometry, "Ls")):
         try:
             inductor.check_geometry(*geometry)
@@ -363,7 +363,7 @@ def gain(spec, corner, sizes, gm_pin, lo_peak_v):
     # IF pole: A-node capacitance less the core's negative capacitance through the gate couplers
     gate_tau = sizes["core_gate_bias_ohm"] * rppd_ratio * sizes["core_gate_cap"]
     negative = core["gm"] * gate_tau
-    a_node = sizes["a_node_f"] - negative
+    a_node = if_capacitance(spec, corner, sizes) - negative
     pole_hz = 1 / (2 * math.pi * side * a_node)
     pole = 1 / math.sqrt(1 + (spec.if_hz / pole_hz) ** 2)
     commutation = 10 ** (-hand["commutation_loss_db"] / 20)
@@ -374,22 +374,31 @@ def gain(spec, corner, sizes, gm_pin, lo_peak_v):
             "load_side_ohm": side}
 
 
+def if_capacitance(spec, corner, sizes):
+    """Capacitance of one IF output at the IF: the A node and, through the coil, the tank node."""
+    parts, varactor, a_node = tank_capacitances(spec, corner, sizes, sizes["tank"], corner.mim_f_per_um2)
+    return a_node + sum(parts.values()) + sum(varactor.values()) / len(varactor)
+
+
 # IF impedance
 
-def if_impedance(spec, corner, sizes, frequencies):
-    """Least real part of the differential impedance into an IF pair, per side, over frequencies."""
+def if_impedance(spec, corner, sizes, frequencies, side):
+    """Least real part of the differential impedance into an IF pair, per side, over frequencies.
+
+    side is the IF load of one output at this corner, the specified load included.
+    """
     tail_current = spec.iref_a * sizes["mirror_ratio"]
     core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
     rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
     bias = sizes["core_gate_bias_ohm"] * rppd_ratio
     gate = core["cgs"] + core["cgb"] + core["cgd"]
-    side = sizes["load_side_ohm"]
+    capacitance = if_capacitance(spec, corner, sizes)
     least = None
     for frequency in frequencies:
         s = 2j * math.pi * frequency
         # the opposite side's voltage reaches the gate through the coupler and the bias resistor
         coupling = s * bias * sizes["core_gate_cap"] / (1 + s * bias * (sizes["core_gate_cap"] + gate))
-        admittance = 1 / side + s * sizes["a_node_f"] - core["gm"] * coupling
+        admittance = 1 / side + s * capacitance - core["gm"] * coupling
         real = (1 / admittance).real
         if least is None or real < least[0]:
             least = (real, frequency)
@@ -398,13 +407,18 @@ def if_impedance(spec, corner, sizes, frequencies):
 
 # the whole start point
 
+def lna_fingers_for(spec):
+    """One LNA finger per reference current; a half rounds up."""
+    return max(1, math.floor(spec.tail_a / 2 / spec.iref_a + 0.5))
+
+
 def characterise_and_solve(spec, corners, tank, build=devices.BUILD):
     """Two passes: the second characterises the LNA, its replica and M_b at the finger width the first chose."""
     voltages = initial_voltages(spec)
     varactor = {"w_um": tank.varactor.w_um, "l_um": tank.varactor.l_um, "fingers": tank.varactor.fingers}
     seconds = 0.0
     finger = 5.0
-    fingers = max(1, round(spec.tail_a / 2 / spec.iref_a))
+    fingers = lna_fingers_for(spec)
     for _ in range(2):
         chars, spent = devices.characterise_all(corners, spec.lo_hz, spec.hand["lo_peak_v"] / 2, varactor,
                                                 build=build, lna_finger_um=finger, lna_fingers=fingers, **voltages)
@@ -447,7 +461,7 @@ def solve(spec, chars, tank):
     omega_lo = 2 * math.pi * spec.lo_hz
 
     # bias: one LNA finger per reference current, the tail twice the LNA pair's fingers
-    lna_fingers = max(1, round(spec.tail_a / 2 / spec.iref_a))
+    lna_fingers = lna_fingers_for(spec)
     sizes["mirror_ratio"] = 2 * lna_fingers
     sizes["lna_current"] = lna_fingers * spec.iref_a
     tail_current = 2 * sizes["lna_current"]
@@ -495,6 +509,9 @@ def solve(spec, chars, tank):
         _, _, tail_node, tail = replica_column(spec, slow, sizes)
         if tail_node - tail["vdss"] >= hand["margin_tail_v"]:
             break
+    else:
+        point.notes.append(f"M_b keeps only {(tail_node - tail['vdss']) * 1e3:.0f} mV at the slow corner with "
+                           f"{k} replica fingers")
 
     # IF loads
     sizes["load_l_um"] = hand["load_l_um"]
@@ -534,8 +551,8 @@ def solve(spec, chars, tank):
         sizes["coupling_w_um"] = max(snap(ron_per_um / ron_wanted, 0.5), 1.0)
         sizes["coupling_ron"] = ron_per_um / sizes["coupling_w_um"]
         pmos = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], sizes["coupling_w_um"])
-        sizes["coupling_gate_cap"] = 5 * (pmos["cgs"] + pmos["cgb"] + pmos["cgd"])
-        sizes["coupling_gate_bias_ohm"] = 20e3
+        sizes["coupling_gate_cap"] = hand["coupling_coupler_ratio"] * (pmos["cgs"] + pmos["cgb"] + pmos["cgd"])
+        sizes["coupling_gate_bias_ohm"] = hand["coupling_gate_bias_kohm"] * 1e3
         resistance = min(tank_resistance(spec, slow, sizes, tank, lscale, vtune)[0]
                          for lscale in spec.lscales for vtune in (0.0, 1.2))
         attenuation = sizes["core_gate_cap"] / (sizes["core_gate_cap"] + gate_c)
@@ -551,9 +568,8 @@ def solve(spec, chars, tank):
     if not reaching:
         point.notes.append(f"the core reaches no loop gain of {hand['core_loop_gain']} within its bounds; "
                            f"the best is {chosen[1]:.2f} at {chosen[0]:g} um")
-    loop_gain, resistances = size_core(chosen[0])
-    resistances = [resistances]
-    sizes["tank_rp_slow_ohm"] = min(resistances)
+    loop_gain, resistance = size_core(chosen[0])
+    sizes["tank_rp_slow_ohm"] = resistance
     sizes["loop_gain_slow"] = loop_gain
     core = tt.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
     sizes["source_cap"] = 5 * core["gm"] / omega_lo
@@ -567,8 +583,14 @@ def solve(spec, chars, tank):
     sizes["tank_moved"] = moved
     sizes["a_node_f"] = tank_capacitances(spec, tt, sizes, tank, tt.mim_f_per_um2)[2]
 
-    # CMFB, ladder and start-up
-    sizes["cmfb_current"] = spec.cmfb_a / 2
+    # CMFB tail: fingers of the LNA's width on VBT, counted at the tail's drain voltage in the amplifier
+    vbt = replica_column(spec, tt, sizes)[0]
+    per_finger = tt.sweeps["cmfb_tail"].at_gate(vbt, finger)["ids"]
+    cmfb_fingers = max(1, math.floor(spec.cmfb_a / 2 / per_finger + 0.5))
+    sizes["cmfb_fingers"] = cmfb_fingers
+    sizes["cmfb_current"] = per_finger * cmfb_fingers
+
+    # ladder and start-up
     ladder = spec.bias_a - spec.iref_a
     sizes["ladder_ohm"] = {
         "top": (spec.vdd - vbg) / ladder,
@@ -636,8 +658,7 @@ def predict(spec, chars, point):
     predicted["match"] = {}
     predicted["gain"] = {}
     predicted["if_impedance"] = {}
-    frequencies = [1e3 * 10 ** (k / 10) for k in range(0, 46)]
-    frequencies = [f for f in frequencies if f <= 30e6 * 1.0001]
+    frequencies = [1e3 * 10 ** (k / 10) for k in range(0, 45)] + [30e6]
     for name, corner in chars.items():
         temperature = corner.temperature
         mim_ratio = corner.mim_f_per_um2 / tt.mim_f_per_um2
@@ -646,7 +667,8 @@ def predict(spec, chars, point):
         halved = match_at(spec, corner, sizes, mim_ratio, 0.5, temperature, resonant=False)
         predicted["match"][name] = {"nominal": nominal, "ls_halved": halved}
         predicted["gain"][name] = gain(spec, corner, sizes, nominal["gm_pin"], spec.hand["lo_peak_v"])
-        predicted["if_impedance"][name] = if_impedance(spec, corner, sizes, frequencies)
+        predicted["if_impedance"][name] = if_impedance(spec, corner, sizes, frequencies,
+                                                       predicted["gain"][name]["load_side_ohm"])
     tail_current = spec.iref_a * sizes["mirror_ratio"]
     ladder = spec.vdd / sum(sizes["ladder_ohm"].values())
     predicted["current"] = {"tail": tail_current, "reference and replica": spec.iref_a, "ladder": ladder,
@@ -686,7 +708,7 @@ def design_devices(spec, point, mim, sheet):
     """Device table of the design point, one entry per device group."""
     sizes = point.sizes
     finger = sizes["finger_um"]
-    cmfb_fingers = max(1, round(sizes["cmfb_current"] / spec.iref_a))
+    cmfb_fingers = sizes["cmfb_fingers"]
     entries = {
         "lna": nmos(sizes["lna_w_um"], 0.13, sizes["lna_fingers"]),
         "lna_cex": cmim(sizes["cex"], mim),
@@ -749,7 +771,7 @@ COMMENTS = {
     "replica": "replica unit of the LNA device, one finger",
     "replica_tail": "replica unit of M_b",
     "shift": "level shift of the replica, two resistors carrying IREF",
-    "switch": "mixer switch, eight per quad pair of quads",
+    "switch": "mixer switch, four per quad",
     "core": "QVCO core device, two per core",
     "core_gate_cap": "coupler from the coupling device to each core gate",
     "core_gate_bias": "rppd from VBG to each core gate",

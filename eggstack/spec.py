@@ -103,6 +103,10 @@ KEYS = (
     Key("hand", "tank_margin", "1", 0, 0.5),
     Key("hand", "commutation_loss_db", "dB", 0, 20),
     Key("hand", "core_coupler_ratio", "1", 0, 100, above=True),
+    Key("hand", "coupling_coupler_ratio", "1", 0, 100, above=True),
+    Key("hand", "coupling_gate_bias_kohm", "kohm", 0, BIG, above=True),
+    Key("hand", "lna_gate_bias_kohm", "kohm", 0, BIG, above=True),
+    Key("hand", "block_x_over_rs", "1", 0, 100, above=True),
     # search bounds: [least, greatest]
     Key("bounds", "lna_w_um", "um", 0, 10000, above=True),
     Key("bounds", "cex_pf", "pF", 0, 100),

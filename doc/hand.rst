@@ -1,0 +1,379 @@
+Start point (eggstack hand)
+===========================
+
+``eggstack hand specs/l1_lowif.toml`` finds the cell's start point from the
+report's equations. It reads the band, the source, the IF load, the current
+budget and the rules of its [hand] table from the specification file, and the
+rows from the limits file. It characterises one unit of each device role with
+ngspice at every corner, sizes the cell one rule at a time, and predicts the
+match, the LO span, the DC column, the gain, the IF impedance and the current
+at every corner. It writes the design point ``design/qlmv.toml``, rewrites
+``design/tank.toml`` only when the tank must move, and with ``--doc`` writes
+its tables as ``doc/start_point.rst`` (section Start point below). The search
+(``eggstack size``, not built yet) is to start from this point.
+
+Each rule below is what ``eggstack/hand.py`` does, in the order in which it
+does it. The sizes quoted are those of ``design/qlmv.toml`` at commit c9cd32c.
+Resistances, capacitances and coil figures that the design file holds only as
+drawn dimensions are the solver's own values, from a rerun of the solver into
+``/tmp`` on 2026-12-20 whose match, DC column, gain and fixed-load figures equal
+those of section Start point.
+
+Device characterisation
+-----------------------
+
+One ngspice run per corner (tt, slow and fast as the limits file defines them)
+sweeps the gate of one unit device for each role, at the terminal voltages of
+its place in the planned DC column, in 5 mV steps. It reads the current,
+gm, gmb, gds, the gate capacitances with their overlap parts, the drain
+capacitance and vdsat at every point, per um of width. A device of any width
+is then read by interpolation in current density (or in gate voltage) and
+scaled with its width.
+
+.. list-table:: Roles of the characterisation (planned DC column, V)
+   :header-rows: 1
+
+   * - Role
+     - Device
+     - Unit
+     - Drain
+     - Source
+     - Gate swept
+   * - lna
+     - sg13_lv_nmos, l 0.13 um
+     - the LNA's finger count and finger width
+     - 0.45
+     - 0.20
+     - 0.3 to 1.0
+   * - tail
+     - sg13_lv_nmos, l 0.13 um
+     - 10 fingers of the LNA's width
+     - 0.20
+     - 0
+     - 0.2 to 0.9
+   * - replica
+     - sg13_lv_nmos, l 0.13 um
+     - one finger of the LNA's width
+     - 0.77
+     - 0.47
+     - 0.67 to 1.37
+   * - core
+     - sg13_lv_nmos, l 0.13 um
+     - 10 fingers of 5 um
+     - 0.96
+     - 0.52
+     - 0.8 to 1.3
+   * - switch
+     - sg13_lv_nmos, l 0.13 um
+     - 10 fingers of 5 um
+     - 0.52
+     - 0.45
+     - 0.6 to 1.4
+   * - load
+     - sg13_lv_pmos, l 0.5 um, well on source
+     - 10 fingers of 5 um
+     - 0.96
+     - 1.20
+     - 0 to 0.9
+   * - coupling
+     - sg13_lv_pmos, l 0.13 um, well on source
+     - 4 fingers of 5 um
+     - 0.95
+     - 0.96
+     - -0.2 to 0.7
+
+The voltages follow from the rules, except the replica's, which are fixed near
+the planned VBT. The A nodes sit at VDD less the load's
+source-drain voltage (0.96 V), VBG 0.11 V above them, the core sources 0.55 V
+below VBG, the LNA drains one switch drop (70 mV) below the core sources, and
+the tail node at 0.20 V. Every NMOS has its body on VSS, so the body effect of
+each role is that of its place in the column.
+
+The same run measures the MIM capacitance per area (a 20 by 20 um cap_cmim by
+.ac at 1 MHz), the rppd sheet resistance (20 squares at 1 V), and two
+large-signal capacitances under an LO of 0.2 V peak per side. One is a varactor
+unit of the tank at VTUNE 0 and 1.2 V, with its gate at VSS as in the tank. The
+other is a switch gate at the tank DC with its source at the LNA drain. Each is
+the fundamental current in quadrature with the drive over 40 periods, after 20
+periods of settling.
+
+The kit's device adds a fixed overlap capacitance of its own to that of its
+fingers, so a unit's capacitance per width depends on its finger count. The
+units therefore have many fingers, and the LNA unit has the LNA's own finger
+count and width, while its replica has exactly one finger. The finger width is
+only known once the LNA is sized, so the solver runs twice. The first pass uses
+5 um fingers, and the second characterises the LNA, its replica and M_b's unit
+again at the finger width the first pass chose, and solves again.
+
+Sizing rules
+------------
+
+LNA
+~~~
+
+The LNA has one finger per reference current. Each device carries half the
+tail budget, so it has 2.10 mA / 2 / 20 uA, rounded, or 53 fingers. The mirror
+ratio is then 106 and the tail current 2.12 mA. The width is found at tt for a
+gm/Id of 15 /V within the search bounds, and divided into the 53 fingers on a
+0.01 um grid. The design point has fingers of 3.25 um, 172.25 um per device.
+
+Switches
+~~~~~~~~
+
+Each of the eight switches carries an eighth of the tail current at the DC
+point, and its drain-source drop there must be 70 mV. The switch unit sits with
+its gate at the tank DC and its source at the LNA drain, so its gate-source
+voltage (0.51 V) and its body effect are those of the cell. The width is the
+tail current over eight, over 70 mV, over the unit's current per um at that
+drop, rounded to 5 um fingers. The design point has 145 um in 29 fingers.
+
+Input match
+~~~~~~~~~~~
+
+The total gate-source capacitance of each half follows from the input Q of 2.5
+at the RF, C = 1 / (2 w Q Rs) with Rs = 50 ohm, or 0.404 pF. Cex is that total
+less the device's own Cgs (0.285 pF at the design point). The DC block is sized
+for 25 ohm of reactance at the RF (4.04 pF), and the gate bias rppd from VBL is
+20 kohm.
+
+The match is solved on the nodal model of one half in ``eggstack/match.py``.
+The pin feeds the DC block, then Lg, to the gate. The gate has the bias
+resistor and Cgb to ground, Cgs with Cex to the source, and Cgd to the drain,
+which is the Miller path. The drain is loaded by the resistance of the four
+switch sources on it (1 / (gm + gmb + gds) of each, at the DC point), and the
+device is gm and gmb controlled sources with gds. Ls runs from the source to the
+tail node, which is ground for the differential input. Both coils are our
+inductor2 model (Inductor model, section Formulas), with its oxide and
+substrate network and its series resistance at the corner's temperature. One
+solve gives Zin and the drain current per volt at the pin.
+
+The solver starts from the textbook values, Ls = Rs C / gm and
+Lg = 1 / (w^2 C) - Ls, with Lg raised by the inductance that cancels the DC
+block's reactance. It then runs Newton's method on Lg and Ls until Re Zin is
+within 0.05 ohm of 50 ohm and Im Zin within 0.05 ohm of zero at the RF. Each
+step is limited to 0.7 to 1.3 times Lg and 0.5 to 2 times Ls.
+
+Each trial inductance is drawn as a coil by inverting our model. The first
+time, the solver takes the geometry of highest model Q at the RF among widths
+of 4 to 15 um and 1 to 10 turns at s 2.1 um, whose inductance is within 0.5 %
+and whose outer diameter stays within 400 um for Lg and 200 um for Ls. After
+that it keeps the width and turns and moves only d, unless d would leave the
+range that the PCell draws within that outer diameter, in which case it
+chooses again.
+
+.. list-table:: Coils of the design point (our model at 1575.42 MHz and 27 C)
+   :header-rows: 1
+
+   * - Coil
+     - Geometry
+     - Outside
+     - L
+     - Series R
+   * - Lg, each half
+     - w 6 um, s 2.1 um, d 164.93 um, 8 turns
+     - 290 um
+     - 20.8 nH
+     - 22.8 ohm
+   * - Ls, each half
+     - w 12 um, s 2.1 um, d 108.29 um, 2 turns
+     - 161 um
+     - 0.90 nH
+     - 1.8 ohm
+
+The two gate coils are single coils, one per half. Each Lg sits in series with
+its own gate, between that half's DC block and gate. A symmetric coil between
+RFP and RFN would need a centre tap to reach the gates and would carry the
+currents of both halves in one spiral, which is a different circuit from this
+one. We did not draw or simulate a differential coil.
+
+Tail and level shift
+~~~~~~~~~~~~~~~~~~~~
+
+M_b's replica unit has k fingers of the LNA's finger width per reference
+current, and M_b has 2 x 53 x k fingers. For k from 1 to 4, VBT is the
+gate-source voltage of the k-finger unit at IREF at tt, and the shift
+resistance is set so that the tail node lands at 0.20 V at tt. It is VBT plus
+the replica's gate-source voltage less the LNA device's at its own current,
+less 0.20 V, over IREF. The solver takes the least k for which M_b keeps a
+vds - vdsat margin of 40 mV at the slow corner. The design point has k = 3, so
+M_b has 318 fingers (1033.5 um), and the shift is 13.97 kohm. The bias scheme
+itself is described in The QLMV cell, section Bias.
+
+IF loads
+~~~~~~~~
+
+The PMOS loads have l = 0.5 um. The width is the least, rounded up to 10 um,
+whose vdsat at a quarter of the tail current at the slow corner leaves the
+planned 0.24 V source-drain voltage with a 50 mV margin. The load resistor per
+side then brings the IF load to 1.6 kohm per side, with the PMOS output
+resistance and half of the specified 20 kohm across counted in parallel. The
+design point has 320 um loads and 3.16 kohm resistors.
+
+Cores and coupling devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each core device carries a quarter of the tail current. For each width on the
+5 um grid within the search bounds, the solver sizes the core's gate coupling
+and its coupling PMOS and computes the loop gain at the slow corner.
+
+* The gate coupler is 5 times the core's gate capacitance, and the gate bias
+  rppd puts the high-pass corner of coupler and gate at 150 MHz.
+* The coupling PMOS, with its gate at VCP (0.40 V), has an on-resistance of
+  0.3 times the core gate's reactance at the LO. Its own gate coupler is 5
+  times its gate capacitance, with 20 kohm of bias from VCP.
+* The loop gain is the slow corner's gm times the tank's least parallel
+  resistance per side, at lscale 0.9, 1 and 1.1 and at VTUNE 0 and 1.2 V,
+  times the coupler's division against the gate. The parallel resistance counts
+  the coil with the A node in series, the varactor path with its bias resistor,
+  and the core's gate path through the coupling PMOS, coupler and bias rppd.
+
+The solver takes the least width whose loop gain reaches 1.8. Wider cores load
+the tank more through their gate paths, so the loop gain does not rise
+steadily with width, and every width is tried. Where none reaches the target,
+the best one is taken and the report says so. The capacitor between the two
+sources of a core has a reactance of a fifth of 1/gm at the LO.
+
+The design point has 70 um cores (14 fingers) with 0.41 pF gate couplers and
+2.16 kohm of gate bias, 34 um coupling PMOS (372 ohm on-resistance) and a 3.7 pF
+source capacitor. The loop gain at slow is 1.80 against a tank of 310 ohm per
+side.
+
+Tank
+~~~~
+
+The tank is sized against the loads of the devices just chosen, at every
+corner. The fixed load of one tank side is the gate capacitance of two switches
+under the LO, the core's drain, the opposite core gate through its coupler, the
+other core's coupling gate through its coupler, and the coupling PMOS channel.
+The varactor branch is the large-signal varactor capacitance at VTUNE 0 and
+1.2 V in series with its coupler. The A node holds the bypass, the specified
+1 pF load and the PMOS load's drain capacitance.
+
+The LO of one side is solved for its own frequency. The coil's model inductance
+at lscale is reduced by the A node's reactance in series, L - 1/(w^2 C_A), and
+resonated with the fixed load, the varactor branch and the coil model's oxide
+capacitance at its tank end. The solver repeats this until the frequency moves
+by less than 1 kHz, at VTUNE 0 and 1.2 V for every corner and lscale, and
+compares the results with the lo_low and lo_high rows.
+
+The tank stays as it is when its least margin is at least 2 % of the LO. Only
+otherwise does the solver try every varactor count within the search bounds
+with couplers of 40, 50, 60 and 70 um, take the one with the largest least
+margin, and rewrite ``design/tank.toml``. At the design point the tank did not
+move.
+
+CMFB, ladder and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each CMFB amplifier gets half of the 60 uA CMFB budget. Its tail has
+30 uA / IREF, rounded, or 2 fingers of the LNA's finger width, with its gate on
+VBT. The input pair and the mirror are fixed at w 10 um, l 0.5 um in 2 fingers,
+and VC has 2 pF to VDD.
+
+The ladder carries the bias budget less IREF, 40 uA. Its four rppd put VCM at
+VDD less the planned 0.24 V across the loads, VBG 0.11 V above VCM and VCP at
+0.40 V, which gives 3.25, 2.75, 14.0 and 10.0 kohm from the top. Every bias
+node has 2 pF to VSS.
+
+The start-up circuit has fixed sizes. The injecting PMOS and its dummy are
+w 2 um, l 0.13 um, the charging PMOS is w 0.5 um, l 4 um, and the capacitor on
+SUCAP is 1 pF.
+
+Predictions
+-----------
+
+Conversion gain
+~~~~~~~~~~~~~~~
+
+The gain per channel starts from Gm R / pi, where Gm is the drain current per
+pin volt from the nodal model at the RF, and R is the IF load per side at the
+corner (load resistor, PMOS output resistance and half of the 20 kohm across).
+Three losses come off it.
+
+* IF transfer. The core's common-gate input resistance,
+  (1 + R gds) / (gm + gmb + gds), is set against the shunt of the switches
+  between the two mixer outputs. The shunt is averaged over 64 phases of an LO
+  of 0.4 V differential peak, with the two switches of each path in series and
+  two paths in parallel. The transfer is the share of the IF current that
+  passes up through the two cores.
+* IF pole. Below the gate coupling corner the opposite side's voltage reaches
+  each core gate through the coupler and its bias resistor, so the core
+  presents a negative capacitance gm R_bias C_coupler at the A node. The pole
+  is set by R and the A-node capacitance less that negative capacitance, and
+  the loss is its magnitude at 3 MHz.
+* Commutation, a fixed 0.3 dB from the specification file.
+
+The predicted gain is 24.2 to 24.8 dB, below the 25 dB of the gain rows at
+every corner, so the search must find the missing gain among Lg, Cex, the IF
+load and the current.
+
+The solver also predicts the least real part of each IF side's impedance. It
+takes the load per side, the A-node capacitance and the core's current through
+the gate coupling of the opposite side, at 10 points per decade from 1 kHz to
+25.1 MHz.
+
+S11 with Ls halved
+~~~~~~~~~~~~~~~~~~
+
+At each corner the solver rebuilds the input half with the corner's device,
+its MIM and rppd spread and the coil resistance at the corner's temperature,
+and reads the worst S11 over 1565 to 1585 MHz against 50 ohm per half. It then
+halves the model inductance of Ls, keeping its resistance, and reads the
+worst S11 again. The fault is caught at a corner only where that figure is
+above the -10 dB of the s11 row.
+
+With Ls halved the predicted worst S11 is -20.0 dB at tt, -23.7 dB at slow and
+-14.7 dB at fast, so the fault is predicted to be missed at every corner.
+Nearly half of the 50 ohm comes from the coils' resistance (22.8 ohm in Lg and
+1.8 ohm in Ls), which halving Ls leaves in place. At slow the halved figure is
+even better than the nominal -20.2 dB, because the nominal match there sits
+high in Re Zin and low in w0, and a smaller Ls moves both toward the centre.
+The Ls-halved fault is therefore a listed miss (Design review findings, D4),
+and the fault itself waits for plan:fault:ls_halved.
+
+.. include:: start_point.rst
+
+Check against ngspice
+---------------------
+
+The predicted w0 and Re Zin are held against ``benches/lna_input.sp``, an .ac
+run of the whole schematic at its DC point. The bench drives a differential AC
+current into RFP and RFN, takes half of the differential impedance as each
+half's Zin, and reads w0 where its imaginary part crosses zero from below. The
+figures below were made on 2026-12-20 at 03:50 UTC at commit fd3586f, whose
+design point and schematic are those of commit c9cd32c, with::
+
+   PDK_ROOT=/opt/pdk build/venv/bin/python -c "from eggstack import qlmv, spice; r = qlmv.run_bench('benches/lna_input.sp', spice.corner('tt'), '/tmp/docs_lna', expect=['f0_mhz','re_zin_ohm']); print(r.figures)"
+
+and the same at slow and fast. The predicted columns are those of the input
+match table of section Start point.
+
+.. list-table:: Input match, predicted against ngspice .ac
+   :header-rows: 1
+
+   * - Corner
+     - w0 predicted (MHz)
+     - w0 .ac (MHz)
+     - Re Zin predicted (ohm)
+     - Re Zin .ac (ohm)
+   * - tt
+     - 1580
+     - 1576.18
+     - 53.0
+     - 55.41
+   * - slow
+     - 1553
+     - 1548.77
+     - 56.2
+     - 58.50
+   * - fast
+     - 1599
+     - 1596.82
+     - 49.2
+     - 51.78
+
+The prediction is within 0.3 % in w0 and 4 to 5 % low in Re Zin at every
+corner. We have not traced the difference in Re Zin. ``tests/test_hand.py``
+holds w0 within 5 % and Re Zin within 20 % of the .ac run at tt, and checks
+that a prediction with Cex doubled or with Lg and Ls swapped fails that
+comparison.
