@@ -132,12 +132,14 @@ sequence reverses.
 The sequence comes from the coupling of the two cores. The coupling gates of
 XCOREI take TPQ and TNQ, while those of XCOREQ take TNI and TPI, and that one
 inversion makes the Q core's LO lead the I core's. A scratch transient of the
-whole schematic at tt showed it (VTUNE 0.5 V, 300 ns at a 10 ps maximum step,
-from the DC point with SUCAP set to 0 V, on the design point of commit c9cd32c,
-run on 2026-12-20, folder not kept). The LO settled at 1425.6 MHz with a
+whole schematic at tt showed it (VTUNE 0.5 V, the specified IF load, RFP and
+RFN each through 50 ohm to ground with no tone, 300 ns at a 10 ps maximum step,
+from the DC point with SUCAP set to 0 V, on the design point of commit e1f40fa,
+run on 2026-12-20 at 04:07 UTC, 25.3 core-seconds, folder not kept). In 20 ns
+windows from 150 to 300 ns the LO was at 1424.9 to 1427.1 MHz with a
 differential peak of 0.51 V on each core, and the Q core's differential tank
-voltage led the I core's by 88.8 to 91.2 degrees in 20 ns windows from 150 to
-300 ns (94.0 degrees in the window at 100 ns).
+voltage led the I core's by 89.0 to 90.5 degrees (93.2 degrees in the window
+at 100 ns).
 
 The sign of the IF sequence then follows from the mixers' wiring. Both quads
 take LOP on their tank's P node, so with LO_I = cos(w_LO t) and
@@ -175,10 +177,11 @@ device with its source at the tail node, and it sets the shift resistance for
 the planned tail node at tt. The tail node then sits slightly above TR, so M_b's
 drain is above its replica unit's and M_b carries a little more than the mirror
 ratio gives. In a scratch operating point (``benches/op.sp`` with the device
-currents added, run on 2026-12-20 at every corner, folder not kept), T was at
-0.200 V and TR at 0.182 V at tt, and M_b carried 2.18 to 2.20 mA over the
-corners. At tt, M_b alone at the same gate voltage and at TR's drain voltage
-gave 106.0 times its replica unit's current.
+currents added, run on 2026-12-20 at 04:10 UTC at commit e1f40fa at every
+corner, folder not kept), T was at 0.200 V and TR at 0.182 V at tt, and M_b
+carried 2.18 to 2.20 mA over the corners. In a second scratch deck at tt, M_b
+alone at the same gate voltage and at TR's drain voltage gave 106.0 times its
+replica unit's current.
 
 A ladder of four rppd from VDD to VSS gives the remaining bias voltages. VBG
 biases the core gates, VCM is the reference of the IF common mode, and VCP
@@ -238,26 +241,32 @@ IF pair in turn from 1 kHz to 30 MHz. ``python3 -m eggstack.dcpoint``
 (``make dc-point``) runs it at every corner beside the solver's prediction and
 writes the table below.
 
-The bench agrees with the prediction to within 16 mV on every node voltage.
-The tank nodes sit 13 to 16 mV below the planned VCM. A run of
+The bench agrees with the prediction to within 12 mV on every node voltage.
+The tank nodes sit 12 mV below the planned VCM. A run of
 ``signoff sim signoff/qlmv.toml op --schematic --corner tt,slow,fast``
-(2026-12-20 03:58 UTC), which prints the same figures as the table's bench
-columns and VCM and the A nodes besides, shows where this comes from. The
-ladder's VCM is 6 to 8 mV low, the A nodes settle 2 to 5 mV below VCM, and the
-coil's DC resistance drops 3 to 5 mV more. The switches, whose gates sit on
-the tank nodes and which carry the higher current described below, drop 5 to
-8 mV more than predicted, and the mixer outputs are 2 to 7 mV low, so the LNA
-drains are 10 to 12 mV low. The LNA pair therefore keeps 10 to 16 mV less
-margin than predicted (58 mV at slow against the rule of 50 mV), while the IF
-loads keep 8 to 9 mV more. M_b's
-margin is within 4 mV of the prediction at every corner.
+(2026-12-20 04:10 UTC, commit e1f40fa), which prints the same figures as the
+table's bench columns and VCM and the A nodes besides, shows where this comes
+from. The ladder's VCM is 6 to 8 mV low, the A nodes settle less than 1 mV
+below VCM, and the coil's DC resistance drops 3 to 5 mV more. The switches,
+whose gates sit on the tank nodes and which carry the higher current described
+below, drop 3 to 6 mV more than predicted, and the mixer outputs are 1 to 7 mV
+low, so the LNA drains are 7 to 11 mV low. The LNA pair therefore keeps 9 to
+13 mV less margin than predicted (61 mV at slow against the rule of 50 mV),
+while the IF loads keep 4 to 7 mV more. M_b's margin is within 4 mV of the
+prediction at every corner.
 
-The supply current is 2.29 to 2.30 mA against the 2.24 mA predicted. In the
+The supply current is 2.31 to 2.33 mA against the 2.24 mA predicted. In the
 scratch operating point named in section Bias, M_b carried 2.8 to 3.7 % more
-than IREF times the mirror ratio, and each CMFB tail carried 22.8 to 23.7 uA
-against the 30 uA of the budget. The real part of the IF impedance stays
-positive at every corner, so the cores do not latch at the IF, but its least
-value per side (40 to 55 ohm) is 12 to 25 ohm below the prediction, which
-stops at 25.1 MHz.
+than IREF times the mirror ratio, and each CMFB tail carried 33.6 to 35.0 uA
+against the 30.1 uA predicted. The amplifier's tail node sits at 0.54 to
+0.57 V, above the 0.46 V at which the solver sweeps the tail, and in the
+second scratch deck of section Bias the same device at tt, at the same gate
+voltage, carried 31.1 uA with its drain at 0.46 V.
+
+The real part of the IF impedance stays positive at every corner, so the cores
+do not latch at the IF. Its least value per side (36 to 49 ohm) is 12 to
+20 ohm above the prediction. In the scratch operating point of section Bias it
+lies at 30 MHz, the top of the sweep, at every corner, where the predicted
+least value lies too.
 
 .. include:: dc_point.rst

@@ -5,8 +5,8 @@ The QLMV cell stacks a differential LNA, I and Q Gilbert mixers and a
 gate-modulated QVCO on one tail current. The first block built is the QVCO's LC
 tank, because it carries the two riskiest parts of the design: our own model of
 the kit's inductor2, and a cell with kit inductors that must pass KLayout LVS,
-our own extraction and sign-off. Each core of the QVCO will instantiate one
-tank.
+our own extraction and sign-off. Each core of the QVCO has its own instance
+of the tank (XTANKI and XTANKQ in the whole-cell schematic).
 
 The cell
 --------

@@ -32,7 +32,7 @@ First review
      - The core gates are AC-coupled in qlmv_core (The QLMV cell, section
        QVCO core). ``benches/op.sp`` drives a differential current into each
        IF pair from 1 kHz to 30 MHz at every corner, and the least real part
-       per side is positive, 40 to 55 ohm (The QLMV cell, section DC point at
+       per side is positive, 36 to 49 ohm (The QLMV cell, section DC point at
        every corner). The start-up bench's settled IF offset under 10 mV
        still waits for plan:bench:startup.
    * - R2
@@ -42,10 +42,14 @@ First review
      - blocker
      - Every LO bench sets the labelled start-up node SUCAP to 0 V by .ic and
        waits out the start-up time. A bench with no LO fails.
-     - Not built yet (plan:cell:startup, plan:bench:tuning). The tank's own
-       tuning bench applies the same rule: it starts from an asymmetric
-       initial condition, and its frequency reader fails when no oscillation
-       is found (tests/test_study.py).
+     - The start-up circuit is built (qlmv_startup, with SUCAP labelled at
+       the top level of the cell), and a scratch transient of the whole
+       schematic from the DC point with SUCAP set to 0 V started the LO (The
+       QLMV cell, sections Start-up circuit and Ports). The LO benches that
+       use SUCAP and fail when no LO appears wait for plan:bench:tuning and
+       plan:bench:startup. The tank's own tuning bench applies the same rule.
+       It starts from an asymmetric initial condition, and its frequency
+       reader fails when no oscillation is found (tests/test_study.py).
    * - R3
      - At about 30 core-seconds per us of transient, a 72-run search at full
        bench length takes about 3 hours on 2 cores, far past CI's hour.
@@ -76,10 +80,12 @@ First review
      - major
      - About 30 dB of ideal Gm R / pi (input Q near 2.5, IF load near
        1.6 kohm per side), budgeted with transfer, pole and commutation losses.
-     - The start-point solver predicts the gain with the transfer, pole and
-       commutation losses, 24.2 to 24.8 dB over the corners (Start point
-       (eggstack hand), sections Conversion gain and Start point). Holding it
-       against the conversion bench within 1 dB waits for
+     - The start-point solver sizes the IF load for 2 kohm per side at tt
+       (if_load_ohm in the specification file) and predicts the gain with the
+       transfer, pole and commutation losses. The prediction is 25.4 dB at tt
+       and 26.2 dB at fast, but 24.8 dB at slow, 0.2 dB short of the gain
+       rows (Start point (eggstack hand), sections Conversion gain and Start
+       point). Holding it against the conversion bench within 1 dB waits for
        plan:bench:conversion.
    * - R6
      - At ss and 85 C the saturation voltages leave 0.09 V for the IF swing,
@@ -108,7 +114,8 @@ First review
        failure at those corners, and a second test holds the fall under 1 %.
        In the tank study the LO climbs back by up to 1.23 MHz over the last
        steps, so the VCO gain still changes sign near the top of VTUNE. This
-       stays open for the QVCO (plan:cell:qvco, plan:bench:tuning).
+       stays open (plan:check:varactor_fold), and the tuning bench of the
+       whole cell waits for plan:bench:tuning.
    * - R8
      - Signoff holds the own extracted netlist to at least half of Magic's
        wiring capacitance, and the spirals hold 0.9 to 2.6 pF of TopMetal2.
@@ -147,7 +154,13 @@ First review
      - minor
      - The start-up circuit has its own supply port VDDS, fed through an
        ammeter, printed as a magnitude and listed in as_printed.
-     - Not built yet (plan:cell:startup, plan:bench:startup).
+     - VDDS is a port of the cell and feeds only qlmv_startup.
+       ``benches/op.sp`` feeds it from VDD through an ammeter and prints the
+       magnitude of its current as vdds_ua, 0.16 to 0.28 nA over the corners
+       at the DC point (``signoff sim`` run of 2026-12-20 04:10 UTC, commit
+       e1f40fa). That is not the figure of the startup_residual row, which is
+       taken once the LO has settled. The start-up bench that takes it, with
+       its as_printed entry, waits for plan:bench:startup.
 
 Second review
 -------------
@@ -184,12 +197,15 @@ that carries it.
      - Two cores coupled with one inversion have two quadrature modes, and the
        plan never fixes whether I leads or lags Q. A phase figure read as
        ||phase| - 90| passes both modes.
-     - Holds for the plan; the QVCO and its benches are not built yet.
-     - Rule for the QVCO and its benches: the cell's port table states which
-       IF output leads for RF above LO, phase_error_deg is computed from the
-       signed phase, and the start-up bench fails on the wrong LO sequence
-       after a real supply ramp (plan:cell:qvco, plan:bench:conversion,
-       plan:bench:startup).
+     - Holds for the plan. The QVCO is built (qlmv_core twice, XCOREI and
+       XCOREQ), and its benches are not.
+     - The cell's port table states which IF output leads for RF above LO,
+       and a scratch transient of the whole schematic showed the Q core's LO
+       leading the I core's by 89.0 to 90.5 degrees (The QLMV cell, section
+       Ports). Computing phase_error_deg from the signed phase, and a
+       start-up bench that fails on the wrong LO sequence after a real supply
+       ramp, wait for plan:check:iq_sequence, plan:bench:conversion and
+       plan:bench:startup.
    * - S3
      - With the LO trimmed by interpolation and a fixed 1 us FFT, a 100 kHz
        trim error leaks the negative-frequency image into the 3 MHz bin and
@@ -258,8 +274,9 @@ The fix is what the plan now says.
        oscillation at any frequency other than the LO's, and the solver counts
        the core's negative capacitance at the A node in the IF pole.
      - ``benches/op.sp`` checks 1 kHz to 30 MHz at every corner (The QLMV
-       cell, section DC point at every corner). The solver's IF pole includes
-       the core's negative capacitance and lies at 6.0 to 6.5 MHz (Start point
+       cell, section DC point at every corner). The solver's IF pole counts
+       the capacitance of the A node and the tank node less the core's
+       negative capacitance, and lies at 4.0 to 5.4 MHz (Start point
        (eggstack hand), sections Conversion gain and Start point). The
        start-up bench's check for a settled oscillation at another frequency
        waits for plan:bench:startup.

@@ -13,11 +13,11 @@ its tables as ``doc/start_point.rst`` (section Start point below). The search
 (``eggstack size``, not built yet) is to start from this point.
 
 Each rule below is what ``eggstack/hand.py`` does, in the order in which it
-does it. The sizes quoted are those of ``design/qlmv.toml`` at commit c9cd32c.
+does it. The sizes quoted are those of ``design/qlmv.toml`` at commit e1f40fa.
 Resistances, capacitances and coil figures that the design file holds only as
 drawn dimensions are the solver's own values, from a rerun of the solver into
-``/tmp`` on 2026-12-20 whose match, DC column, gain and fixed-load figures equal
-those of section Start point.
+``/tmp`` on 2026-12-20 at 04:09 UTC at commit e1f40fa, which wrote the same
+design point and printed the same tables as section Start point.
 
 Device characterisation
 -----------------------
@@ -57,6 +57,12 @@ scaled with its width.
      - 0.77
      - 0.47
      - 0.67 to 1.37
+   * - cmfb_tail
+     - sg13_lv_nmos, l 0.13 um
+     - 10 fingers of the LNA's width
+     - 0.46
+     - 0
+     - 0.2 to 0.9
    * - core
      - sg13_lv_nmos, l 0.13 um
      - 10 fingers of 5 um
@@ -83,7 +89,8 @@ scaled with its width.
      - -0.2 to 0.7
 
 The voltages follow from the rules, except the replica's, which are fixed near
-the planned VBT. The A nodes sit at VDD less the load's
+the planned VBT, and the CMFB tail's drain, which is taken 0.5 V below the tank
+DC as the amplifier's tail node. The A nodes sit at VDD less the load's
 source-drain voltage (0.96 V), VBG 0.11 V above them, the core sources 0.55 V
 below VBG, the LNA drains one switch drop (70 mV) below the core sources, and
 the tail node at 0.20 V. Every NMOS has its body on VSS, so the body effect of
@@ -102,8 +109,9 @@ fingers, so a unit's capacitance per width depends on its finger count. The
 units therefore have many fingers, and the LNA unit has the LNA's own finger
 count and width, while its replica has exactly one finger. The finger width is
 only known once the LNA is sized, so the solver runs twice. The first pass uses
-5 um fingers, and the second characterises the LNA, its replica and M_b's unit
-again at the finger width the first pass chose, and solves again.
+5 um fingers, and the second characterises the LNA, its replica, M_b's unit and
+the CMFB tail's unit again at the finger width the first pass chose, and solves
+again.
 
 Sizing rules
 ------------
@@ -132,9 +140,10 @@ Input match
 
 The total gate-source capacitance of each half follows from the input Q of 2.5
 at the RF, C = 1 / (2 w Q Rs) with Rs = 50 ohm, or 0.404 pF. Cex is that total
-less the device's own Cgs (0.285 pF at the design point). The DC block is sized
-for 25 ohm of reactance at the RF (4.04 pF), and the gate bias rppd from VBL is
-20 kohm.
+less the device's own Cgs, which is 0.119 pF at the design point, so Cex is
+0.285 pF. The DC block's reactance at the RF is half of Rs, 25 ohm (4.04 pF),
+and the gate bias rppd from VBL is 20 kohm. Both come from the [hand] table
+(block_x_over_rs and lna_gate_bias_kohm).
 
 The match is solved on the nodal model of one half in ``eggstack/match.py``.
 The pin feeds the DC block, then Lg, to the gate. The gate has the bias
@@ -205,9 +214,10 @@ IF loads
 The PMOS loads have l = 0.5 um. The width is the least, rounded up to 10 um,
 whose vdsat at a quarter of the tail current at the slow corner leaves the
 planned 0.24 V source-drain voltage with a 50 mV margin. The load resistor per
-side then brings the IF load to 1.6 kohm per side, with the PMOS output
-resistance and half of the specified 20 kohm across counted in parallel. The
-design point has 320 um loads and 3.16 kohm resistors.
+side then brings the IF load at tt to the 2 kohm per side of the [hand] table
+(if_load_ohm), with the PMOS output resistance and half of the specified
+20 kohm across counted in parallel. The design point has 320 um loads and
+5.22 kohm resistors.
 
 Cores and coupling devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,7 +230,8 @@ and its coupling PMOS and computes the loop gain at the slow corner.
   rppd puts the high-pass corner of coupler and gate at 150 MHz.
 * The coupling PMOS, with its gate at VCP (0.40 V), has an on-resistance of
   0.3 times the core gate's reactance at the LO. Its own gate coupler is 5
-  times its gate capacitance, with 20 kohm of bias from VCP.
+  times its gate capacitance, with 20 kohm of bias from VCP
+  (coupling_coupler_ratio and coupling_gate_bias_kohm in the [hand] table).
 * The loop gain is the slow corner's gm times the tank's least parallel
   resistance per side, at lscale 0.9, 1 and 1.1 and at VTUNE 0 and 1.2 V,
   times the coupler's division against the gate. The parallel resistance counts
@@ -265,10 +276,13 @@ move.
 CMFB, ladder and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each CMFB amplifier gets half of the 60 uA CMFB budget. Its tail has
-30 uA / IREF, rounded, or 2 fingers of the LNA's finger width, with its gate on
-VBT. The input pair and the mirror are fixed at w 10 um, l 0.5 um in 2 fingers,
-and VC has 2 pF to VDD.
+Each CMFB amplifier gets half of the 60 uA CMFB budget. Its tail is made of
+fingers of the LNA's finger width with the gate on VBT. The solver reads the
+current of one finger from the cmfb_tail sweep at the VBT of tt, with the drain
+at 0.46 V, and the tail gets 30 uA over that current, rounded, in fingers. At
+the design point one finger carries 10.0 uA, so the tail has 3 fingers
+(9.75 um) and 30.1 uA. The input pair and the mirror are fixed at w 10 um,
+l 0.5 um in 2 fingers, and VC has 2 pF to VDD.
 
 The ladder carries the bias budget less IREF, 40 uA. Its four rppd put VCM at
 VDD less the planned 0.24 V across the loads, VBG 0.11 V above VCM and VCP at
@@ -288,7 +302,9 @@ Conversion gain
 The gain per channel starts from Gm R / pi, where Gm is the drain current per
 pin volt from the nodal model at the RF, and R is the IF load per side at the
 corner (load resistor, PMOS output resistance and half of the 20 kohm across).
-Three losses come off it.
+R is 2.00 kohm at tt, 2.06 kohm at slow and 1.85 kohm at fast, because the
+load resistor follows the rppd spread and the PMOS output resistance its
+corner. Three losses come off it.
 
 * IF transfer. The core's common-gate input resistance,
   (1 + R gds) / (gm + gmb + gds), is set against the shunt of the switches
@@ -296,21 +312,30 @@ Three losses come off it.
   of 0.4 V differential peak, with the two switches of each path in series and
   two paths in parallel. The transfer is the share of the IF current that
   passes up through the two cores.
-* IF pole. Below the gate coupling corner the opposite side's voltage reaches
-  each core gate through the coupler and its bias resistor, so the core
-  presents a negative capacitance gm R_bias C_coupler at the A node. The pole
-  is set by R and the A-node capacitance less that negative capacitance, and
-  the loss is its magnitude at 3 MHz.
+* IF pole. The coil is a short at the IF, so each IF output carries the
+  capacitance of its A node and of its tank node. The A node holds the bypass,
+  the specified 1 pF and the PMOS drain, and the tank node holds the tank
+  side's fixed load and the mean of its varactor branch at VTUNE 0 and 1.2 V.
+  The solver counts this capacitance at each corner, 24.1 pF at tt, 26.2 pF
+  at slow and 22.0 pF at fast. Below the gate coupling corner the opposite
+  side's voltage reaches each core gate through the coupler and its bias
+  resistor, so the core presents a negative capacitance gm R_bias C_coupler at
+  the A node. The pole is set by R and the IF output's capacitance less that
+  negative capacitance, and the loss is its magnitude at 3 MHz. At tt 22.7 pF
+  of the 24.1 pF are at the A node, and the core takes 6.5 pF off, so the pole
+  lies at 4.5 MHz.
 * Commutation, a fixed 0.3 dB from the specification file.
 
-The predicted gain is 24.2 to 24.8 dB, below the 25 dB of the gain rows at
-every corner, so the search must find the missing gain among Lg, Cex, the IF
-load and the current.
+The predicted gain is 25.4 dB at tt and 26.2 dB at fast, which meets the 25 dB
+of the gain rows, but 24.8 dB at slow, 0.2 dB short of them. The search must
+find the missing gain at slow among Lg, Cex, the IF load and the current, and
+the margin at tt is only 0.4 dB.
 
 The solver also predicts the least real part of each IF side's impedance. It
-takes the load per side, the A-node capacitance and the core's current through
-the gate coupling of the opposite side, at 10 points per decade from 1 kHz to
-25.1 MHz.
+takes the corner's load per side and IF output capacitance, as in the gain, and
+the core's current through the gate coupling of the opposite side, at 10 points
+per decade from 1 kHz to 25.1 MHz and at 30 MHz. The least value lies at
+30 MHz at every corner, 16 ohm at slow to 36 ohm at fast.
 
 S11 with Ls halved
 ~~~~~~~~~~~~~~~~~~
@@ -340,13 +365,13 @@ The predicted w0 and Re Zin are held against ``benches/lna_input.sp``, an .ac
 run of the whole schematic at its DC point. The bench drives a differential AC
 current into RFP and RFN, takes half of the differential impedance as each
 half's Zin, and reads w0 where its imaginary part crosses zero from below. The
-figures below were made on 2026-12-20 at 03:50 UTC at commit fd3586f, whose
-design point and schematic are those of commit c9cd32c, with::
+figures below were made on 2026-12-20 at 04:10 UTC at commit e1f40fa, at the
+three corners, with::
 
-   PDK_ROOT=/opt/pdk build/venv/bin/python -c "from eggstack import qlmv, spice; r = qlmv.run_bench('benches/lna_input.sp', spice.corner('tt'), '/tmp/docs_lna', expect=['f0_mhz','re_zin_ohm']); print(r.figures)"
+   PDK_ROOT=/opt/pdk build/venv/bin/python -c "from eggstack import qlmv, spice; [print(c, qlmv.run_bench('benches/lna_input.sp', spice.corner(c), '/tmp/refresh_lna_'+c, expect=['f0_mhz','re_zin_ohm']).figures) for c in ('tt','slow','fast')]"
 
-and the same at slow and fast. The predicted columns are those of the input
-match table of section Start point.
+The predicted columns are those of the input match table of section Start
+point.
 
 .. list-table:: Input match, predicted against ngspice .ac
    :header-rows: 1
@@ -358,17 +383,17 @@ match table of section Start point.
      - Re Zin .ac (ohm)
    * - tt
      - 1580
-     - 1576.18
+     - 1576.59
      - 53.0
      - 55.41
    * - slow
      - 1553
-     - 1548.77
+     - 1549.37
      - 56.2
-     - 58.50
+     - 58.51
    * - fast
      - 1599
-     - 1596.82
+     - 1597.09
      - 49.2
      - 51.78
 
