@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tank
 SPEC := specs/l1_lowif.toml
 
-.PHONY: all cell tank hand dc-point benchmark netlist layout extract check-extracted study study-extracted signoff \
+.PHONY: all cell tank hand dc-point tuning-sweep benchmark netlist layout extract check-extracted study study-extracted signoff \
 	pytest test clean
 
 all: cell
@@ -58,6 +58,10 @@ check-extracted: extract | $(PYTHON)
 
 study: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.study
+
+# the 25-step sweep at 5 ps against the tuning bench, every corner and lscale; about 3,700 CPU seconds
+tuning-sweep: netlist | $(PYTHON)
+	$(PYTHON) -m eggstack.sweep
 
 # about 7,000 CPU seconds, so not part of make test
 study-extracted: extract | $(PYTHON)

@@ -29,6 +29,9 @@ sizing code and the tests call.
    * - ``lscale`` (global ``.param``)
      - 1
      - multiplies every inductance; benches and signoff restate it after the library
+   * - ``rsh_rhigh`` (global ``.param``)
+     - none
+     - set by the kit's resistor corner library, selects the metal sheet resistance (section Sheet corners)
 
 Geometry as drawn
 -----------------
@@ -96,8 +99,8 @@ which our own extraction returns each spiral half's capacitance to VSS.
      - Value
      - Source
    * - TopMetal2 sheet resistance
-     - 11 mohm/sq (7.5 to 14.5)
-     - SG13G2 Process Specification, section 2.13 (RSTM2); parasitics ITF; Magic extract tech
+     - 11 mohm/sq typical, 14.5 at wcs, 7.5 at bcs
+     - SG13G2 Process Specification, section 2.13 (RSTM2, typical and range); parasitics ITF; Magic extract tech
    * - TopMetal2 thickness
      - 3.0 um
      - SG13G2 Process Specification, section 2.16 (TTM2); parasitics ITF
@@ -105,7 +108,7 @@ which our own extraction returns each spiral half's capacitance to VSS.
      - 3800 ppm/K
      - SG13G2 Process Specification, section 2.13 (TC1RSTM2)
    * - TopMetal1 sheet resistance, thickness
-     - 18 mohm/sq, 2.0 um
+     - 18 mohm/sq typical (scaled with TopMetal2), 2.0 um
      - SG13G2 Process Specification, sections 2.13 and 2.16; parasitics ITF
    * - TopVia2 resistance
      - 1.1 ohm per via
@@ -129,10 +132,61 @@ which our own extraction returns each spiral half's capacitance to VSS.
 The TopMetal2 height agrees with Magic's area capacitance to substrate for metal7
 (3.233 aF/um2), which is :math:`\varepsilon_0 \cdot 4.1 / 11.23\ \mu\mathrm{m}`.
 
+Sheet corners
+-------------
+
+The TopMetal2 sheet resistance spans 7.5 to 14.5 mohm/sq around its typical 11
+mohm/sq. We tie the high value to the slow corner and the low value to the fast
+corner. The slow corner then combines the weakest transistors, the highest
+temperature and the lossiest coils, so the tank's parallel resistance and the
+loop gain are lowest and both the start-up margin and the LO swing are smallest.
+The fast corner combines the strongest transistors with the least lossy coils and
+gives the largest swing. Each corner therefore bounds its side of the range.
+
+The corner reaches the model through the kit's resistor corner library
+(cornerRES.lib), whose section the specification's corner table selects (res
+``wcs`` at slow, ``bcs`` at fast, ``typ`` at tt). Its global parameter
+``rsh_rhigh`` is 1360 ohm/sq in ``res_typ``, 1700 in ``res_wcs`` and 1020 in
+``res_bcs``, a symmetric ±25 %. The model maps it linearly onto the metal sheet:
+
+.. math::
+
+   R_\mathrm{sheet,TM2} = 11\ \mathrm{m\Omega/sq} \left(1 + \frac{3.5}{11}\,
+   \frac{\mathrm{rsh\_rhigh} - 1360}{340}\right)
+
+which gives exactly 11, 14.5 and 7.5 mohm/sq. TopMetal1 (18 mohm/sq typical) is
+scaled by the same factor. The TopVia2 arrays keep 1.1 ohm per via, and the skin
+factor stays at its typical value, as it does over temperature. A thinner or more
+resistive metal would also move the skin depth, which narrows the spread at the
+LO, so keeping the factor fixed errs on the pessimistic side at both ends. The
+temperature coefficient applies on top of the corner.
+
+Of the section's parameters, ``res_area`` and ``res_rpara`` are 1 in every corner
+and cannot carry one. ``rsh_rsil`` (±14 %) and ``rsh_rppd`` (±10 %) are
+symmetric as well and would serve, but we take ``rsh_rhigh`` because its spread
+is the closest to that of TopMetal2 (±32 %), and because the cell has no rhigh
+resistor. Its rppd resistors therefore do not move together with the coils in a
+statistical run.
+
+The mismatch sections (``res_typ_mismatch``, ``res_wcs_mismatch``,
+``res_bcs_mismatch``) set ``rsh_rhigh`` to the corner value and apply mismatch
+only inside each kit resistor, so the coils keep the corner sheet. In
+``res_typ_stat`` the kit draws ``rsh_rhigh`` with a one-sigma of 8.33 %, a third
+of its corner spread, and the coil sheet follows with a one-sigma of 1.17
+mohm/sq. The value is drawn anew for every ngspice run and at every ``reset`` of
+a Monte Carlo loop, and it is the same for every coil in the deck.
+
+A deck that includes the model without the resistor corner library fails in
+ngspice with ``Undefined parameter [rsh_rhigh]``. In Python the corner is the
+``corner`` argument (``"typ"``, ``"wcs"`` or ``"bcs"``, default ``"typ"``) of
+``series_resistance``, ``pi_model`` and ``quality_factor``, and the three sheet
+values stand in ``SHEET_CORNERS``. Any other name is refused. ``pi_model`` and
+``quality_factor`` also pass ``temperature`` on to the series resistance.
+
 Numbers
 -------
 
-All figures at 27 °C, lscale 1 and oxide 1. Q is :math:`-\mathrm{Im}\,Y_{11} /
+All figures at 27 °C, the typical sheet, lscale 1 and oxide 1. Q is :math:`-\mathrm{Im}\,Y_{11} /
 \mathrm{Re}\,Y_{11}` with the other terminal and ``sub`` grounded; the series Q is
 :math:`\omega L / R`. The substrate values are per terminal; the oxide capacitance
 is the total, of which each terminal gets half.
@@ -193,6 +247,38 @@ is the total, of which each terminal gets half.
 
 For the flow-notes coil Magic found 103 fF on the coil's TopMetal2, against 108.7 fF
 of oxide capacitance here (which includes the TopMetal1 leads and no fringe).
+
+At the sheet corners, each at its own corner temperature, the coils of the cell
+give the following Q at the GPS L1 carrier (1575.42 MHz, with ``fskin`` at the
+same frequency).
+
+.. list-table:: Q at 1575.42 MHz at the sheet corners
+   :header-rows: 1
+
+   * - Coil (w, s, d, turns)
+     - L
+     - typ, 11 mohm/sq, 27 °C
+     - wcs, 14.5 mohm/sq, 85 °C
+     - bcs, 7.5 mohm/sq, -40 °C
+   * - Tank coil (10, 2.1, 220, 4)
+     - 7.449 nH
+     - 8.28
+     - 5.43
+     - 14.41
+   * - LNA gate coil Lg (6, 2.1, 164.93, 8)
+     - 20.82 nH
+     - 6.31
+     - 4.41
+     - 9.71
+   * - LNA degeneration coil Ls, each half (12, 2.1, 108.29, 2)
+     - 0.900 nH
+     - 4.87
+     - 3.08
+     - 9.26
+
+These values were made on 2026-12-20 by ``python3 -m eggstack.inductor`` with
+``--corner`` and ``--temperature`` (section What was run), with the Lg and Ls
+geometries of the design point of that day.
 
 The six-turn coil of the design review (finding R10), 10 um wide and 260 um
 outside, gives 8.30 nH by the formula (d 118.9 um). The PCell cannot draw it: six
@@ -287,7 +373,15 @@ so no number here comes from an EM simulation. The numbers were made as follows:
 * The model file: batch ngspice through ``eggstack.spice.run``, an ``.ac`` at 1 MHz
   and at 1572 MHz, with ``alterparam lscale`` 0.9 and 1.1, ``oxide=0`` and
   ``.temp 85`` (0.02 CPU seconds per run). L, R and Y11 agree with the Python within
-  0.01 %.
+  0.01 %, at each of the sections ``res_typ``, ``res_wcs`` and ``res_bcs``.
+* The sheet corners: ngspice in the three mismatch sections and with three samples
+  of ``res_typ_stat``, and without the resistor corner library, which fails as
+  stated.
+* Q at the sheet corners (2026-12-20): ``python3 -m eggstack.inductor --w 10 --d 220
+  --turns 4 --frequency 1575.42e6 --corner wcs --temperature 85`` and the same for
+  each coil and corner. The test
+  ``test_model_file_gives_the_python_q_at_each_corner_and_its_temperature`` runs
+  the model file at the same points and agrees within 0.001 %.
 
 The tests in ``tests/test_inductor.py`` run all of this except the KLayout drawing
-in about 5 s.
+in about 10 s.

@@ -84,8 +84,12 @@ the banks, and VSS crosses it on the Metal5 of the bypass plates.
      - ``count`` PCells stacked in columns of at most 150 um. Each has a poly
        gate strap with two contacts per finger (one where the gate is
        shorter than 0.64 um), a 2.4 um Metal1 gate bar, and an ntap1 below
-       its source-drain bar. A 2 um Metal2 spine joins the gate bars, and a
-       1 um spine the VTUNE bars.
+       its source-drain bar. A 4 um Metal2 spine joins the gate bars, and a
+       1 um spine the VTUNE bars. The gate spine was widened from 2 um
+       when the coil model took the fast corner's low sheet resistance: the
+       extracted tank then kept only 0.799 of the schematic's peak
+       impedance at fast, VTUNE 1.2 V, and keeps 0.817 with the wider spine
+       (``make check-extracted``, 2026-12-20).
    * - Coupling capacitor
      - cmim (cap_cmim)
      - top plate on the tank node, bottom plate (Metal5) on the varactor

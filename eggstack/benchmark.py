@@ -32,6 +32,11 @@ def steps(python):
         ("hand", [python, "-m", "eggstack.cli", "hand", "specs/l1_lowif.toml", "--out", "build/hand/qlmv.toml",
                   "--tank", "build/hand/tank.toml"]),
         ("op bench, tt", ["signoff", "sim", "signoff/qlmv.toml", "op", "--schematic", "--corner", "tt"]),
+    ] + [
+        (f"{bench} bench, {corner}", ["signoff", "sim", "signoff/qlmv.toml", bench, "--schematic", "--corner", corner]
+         + (["--at", "lscale=1.0"] if bench == "tuning" else []))
+        for bench in ("match", "tuning", "startup") for corner in ("tt", "slow", "fast")
+    ] + [
         ("signoff run", ["signoff", "run", "signoff/qlmv.toml"]),
     ]
 
@@ -75,7 +80,7 @@ def main(argv=None):
         name = commit()
         rows = []
         for step, command in steps(sys.executable):
-            if chosen and step.split(",")[0] not in chosen:
+            if chosen and step.split(",")[0] not in chosen and step not in chosen:
                 continue
             core, wall = measure(step, command)
             rows.append({"date": date, "commit": name, "cores": os.cpu_count(), "step": step,

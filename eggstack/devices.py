@@ -86,6 +86,7 @@ class Sweep:
 class Corner:
     name: str
     temperature: float
+    res: str
     sweeps: dict
     mim_f_per_um2: float
     rppd_ohm_per_square: float
@@ -231,7 +232,7 @@ def parse(corner, role_list, figures, source):
         switch = figures["switch_gate_f_per_um"]
     except KeyError as error:
         raise EggstackError(source, f"printed no {error.args[0]}") from None
-    return Corner(corner.name, corner.temp, sweeps, mim, rppd, varactor, switch)
+    return Corner(corner.name, corner.temp, corner.res, sweeps, mim, rppd, varactor, switch)
 
 
 def characterise(corner, lo_hz, lo_peak_v, varactor, folder, **voltages):

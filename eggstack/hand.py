@@ -167,7 +167,8 @@ def match_at(spec, corner, sizes, mim_ratio, ls_scale=1.0, temperature=27.0, res
     half = match.Half(device, sizes["cex"] * mim_ratio, sizes["block"] * mim_ratio,
                       sizes["gate_bias"] * corner.rppd_ohm_per_square / sizes["rppd_typical"],
                       drain_ohm(corner, sizes["switch_w_um"], current / 4),
-                      sizes["lg"], sizes["ls"], ls_scale=ls_scale, temperature=temperature)
+                      sizes["lg"], sizes["ls"], ls_scale=ls_scale, temperature=temperature,
+                      sheet=corner.res)
     rs = spec.source_ohm / 2
     found = match.resonance(half, 0.5 * spec.rf_hz, 2.0 * spec.rf_hz)
     if found is None and resonant:
@@ -255,8 +256,8 @@ def tank_resistance(spec, corner, sizes, tank, lscale, vtune):
     frequency = lo_frequency(coil, lscale, sum(parts.values()) + varactor[vtune], a_node)
     omega = 2 * math.pi * frequency
     temperature = corner.temperature
-    model = inductor.pi_model(*coil, frequency=frequency, lscale=lscale)
-    model["r"] = inductor.series_resistance(*coil, frequency, temperature)
+    model = inductor.pi_model(*coil, frequency=frequency, lscale=lscale, temperature=temperature,
+                              corner=corner.res)
     coil_path = 1 / (model["r"] + 1j * omega * model["l"] + 1 / (1j * omega * a_node))
     coupler = tank.coupling.w_um * tank.coupling.l_um * tank.coupling.count * mim
     bias = corner.rppd_ohm_per_square * tank.gate_bias.l_um / tank.gate_bias.w_um
@@ -536,8 +537,9 @@ def solve(spec, chars, tank):
     sizes["coupling_bias_v"] = hand["coupling_bias_v"]
     sizes["gate_bias_offset_v"] = hand["gate_bias_offset_v"]
     sizes["varactor_unit_w_um"] = tank.varactor.w_um
-    unit = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], 1.0)
-    ron_per_um = (tt.sweeps["coupling"].role.source - tt.sweeps["coupling"].role.drain) / unit["ids"]
+    # the coupling device's on-resistance is greatest at the slow corner, where the LO is weakest
+    unit = slow.sweeps["coupling"].at_gate(hand["coupling_bias_v"], 1.0)
+    ron_per_um = (slow.sweeps["coupling"].role.source - slow.sweeps["coupling"].role.drain) / unit["ids"]
 
     def size_core(width):
         """Gate coupling and coupling device for a core width; returns the loop gain at the slow corner."""
@@ -559,16 +561,17 @@ def solve(spec, chars, tank):
         gm = slow.sweeps["core"].at_current(sizes["core_current"], width)["gm"]
         return gm * resistance * attenuation, resistance
 
-    # the least core width that reaches the loop gain; the gate paths load the tank, so it is no monotonic search
-    widths = [FINGER_UM * k for k in range(max(1, math.ceil(spec.bounds["core_w_um"][0] / FINGER_UM)),
-                                           int(spec.bounds["core_w_um"][1] / FINGER_UM) + 1)]
-    gains = [(width,) + size_core(width) for width in widths]
-    reaching = [entry for entry in gains if entry[1] >= hand["core_loop_gain"]]
-    chosen = reaching[0] if reaching else max(gains, key=lambda entry: entry[1])
-    if not reaching:
-        point.notes.append(f"the core reaches no loop gain of {hand['core_loop_gain']} within its bounds; "
-                           f"the best is {chosen[1]:.2f} at {chosen[0]:g} um")
-    loop_gain, resistance = size_core(chosen[0])
+    # core width for its gm/Id at the typical corner; the loop gain at slow is reported against its floor
+    def core_gm_over_id(width):
+        return tt.sweeps["core"].at_current(sizes["core_current"], width)["gm"] / sizes["core_current"]
+    width = width_for(core_gm_over_id, hand["core_gm_over_id"], spec.bounds["core_w_um"])
+    if width is None:
+        raise EggstackError(spec.path, f"[hand] core_gm_over_id {hand['core_gm_over_id']} is out of reach "
+                                       f"within [bounds] core_w_um {spec.bounds['core_w_um']}")
+    loop_gain, resistance = size_core(FINGER_UM * max(1, round(width / FINGER_UM)))
+    if loop_gain < hand["core_loop_gain"]:
+        point.notes.append(f"the core's small-signal loop gain at slow is {loop_gain:.2f}, below "
+                           f"{hand['core_loop_gain']}")
     sizes["tank_rp_slow_ohm"] = resistance
     sizes["loop_gain_slow"] = loop_gain
     core = tt.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])

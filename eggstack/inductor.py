@@ -32,8 +32,12 @@ GRID_UM = 0.01
 LEAD_START_UM = 30.0
 TAN8 = math.tan(math.pi / 8)
 
+# TopMetal2 sheet resistance at the kit's resistor corners (RSTM2), in ohm/sq. The model file
+# derives the same three values from rsh_rhigh of the cornerRES.lib section a deck loads.
+SHEET_CORNERS = {"typ": 0.011, "wcs": 0.0145, "bcs": 0.0075}
+
 # TopMetal2 and TopMetal1 (process specification sections 2.13 and 2.16, parasitics ITF)
-TM2_SHEET = 0.011
+TM2_SHEET = SHEET_CORNERS["typ"]
 TM2_THICK_UM = 3.0
 TM1_SHEET = 0.018
 TM1_THICK_UM = 2.0
@@ -169,11 +173,24 @@ def skin_factor(sheet, thickness_um, frequency):
     return thickness / (depth * (1 - math.exp(-thickness / depth)))
 
 
-def series_resistance(w_um, s_um, d_um, turns, frequency=LO_HZ, temperature=NOMINAL_C):
-    """Series resistance in ohm; the TopMetal2 temperature coefficient is applied to the whole."""
+def sheet_scale(corner):
+    """TopMetal2 and TopMetal1 sheet resistance at a resistor corner ("typ", "wcs" or "bcs"), relative to typical."""
+    if not isinstance(corner, str) or corner not in SHEET_CORNERS:
+        raise EggstackError("inductor2", f"sheet corner must be one of {', '.join(SHEET_CORNERS)}, got {corner!r}")
+    return SHEET_CORNERS[corner] / SHEET_CORNERS["typ"]
+
+
+def series_resistance(w_um, s_um, d_um, turns, frequency=LO_HZ, temperature=NOMINAL_C, corner="typ"):
+    """Series resistance in ohm; the TopMetal2 temperature coefficient is applied to the whole.
+
+    The sheet corner scales both metals but not the TopVia2 arrays. The skin
+    factor stays at the typical sheet, as it does over temperature, so the whole
+    sheet spread reaches the resistance at every frequency.
+    """
+    scale = sheet_scale(corner)
     top2, top1, arrays = drawn_length(w_um, s_um, d_um, turns)
-    metal = (TM2_SHEET * top2 * skin_factor(TM2_SHEET, TM2_THICK_UM, frequency)
-             + TM1_SHEET * top1 * skin_factor(TM1_SHEET, TM1_THICK_UM, frequency)) / w_um
+    metal = scale * (TM2_SHEET * top2 * skin_factor(TM2_SHEET, TM2_THICK_UM, frequency)
+                     + TM1_SHEET * top1 * skin_factor(TM1_SHEET, TM1_THICK_UM, frequency)) / w_um
     total = metal + arrays * TOPVIA2_OHM / vias_per_array(w_um)
     return total * (1 + TM2_TC1 * (temperature - NOMINAL_C))
 
@@ -197,12 +214,13 @@ def substrate_network(w_um, s_um, d_um, turns):
     return resistance, capacitance
 
 
-def pi_model(w_um, s_um, d_um, turns, frequency=LO_HZ, lscale=1.0, oxide=1.0):
+def pi_model(w_um, s_um, d_um, turns, frequency=LO_HZ, lscale=1.0, oxide=1.0, temperature=NOMINAL_C,
+             corner="typ"):
     """Element values of the lumped model as models/inductor2.lib builds it."""
     resistance, capacitance = substrate_network(w_um, s_um, d_um, turns)
     return {
         "l": lscale * wheeler_inductance(w_um, s_um, d_um, turns),
-        "r": series_resistance(w_um, s_um, d_um, turns, frequency),
+        "r": series_resistance(w_um, s_um, d_um, turns, frequency, temperature, corner),
         "cox": oxide * oxide_capacitance(w_um, s_um, d_um, turns) / 2,
         "rsub": resistance,
         "csub": capacitance,
@@ -221,9 +239,11 @@ def admittance(model, frequency):
     return series + shunt, -series
 
 
-def quality_factor(w_um, s_um, d_um, turns, frequency=LO_HZ, lscale=1.0, oxide=1.0):
+def quality_factor(w_um, s_um, d_um, turns, frequency=LO_HZ, lscale=1.0, oxide=1.0, temperature=NOMINAL_C,
+                   corner="typ"):
     """Single-ended Q, -Im(Y11)/Re(Y11), with the other terminal and sub grounded."""
-    y11, _ = admittance(pi_model(w_um, s_um, d_um, turns, frequency, lscale, oxide), frequency)
+    model = pi_model(w_um, s_um, d_um, turns, frequency, lscale, oxide, temperature, corner)
+    y11, _ = admittance(model, frequency)
     return -y11.imag / y11.real
 
 
@@ -682,17 +702,18 @@ def read_drawn(path):
 
 # datasheet numbers for one geometry
 
-def datasheet(w_um, s_um, d_um, turns, frequency=LO_HZ):
+def datasheet(w_um, s_um, d_um, turns, frequency=LO_HZ, temperature=NOMINAL_C, corner="typ"):
     wheeler = wheeler_inductance(w_um, s_um, d_um, turns)
     resistance, capacitance = substrate_network(w_um, s_um, d_um, turns)
+    series = series_resistance(w_um, s_um, d_um, turns, frequency, temperature, corner)
     return {
         "outer_um": outer_diameter(w_um, s_um, d_um, turns),
         "l_wheeler_nh": wheeler * 1e9,
         "l_partial_nh": partial_inductance(w_um, s_um, d_um, turns) * 1e9,
-        "r_dc_ohm": series_resistance(w_um, s_um, d_um, turns, 0),
-        "r_ohm": series_resistance(w_um, s_um, d_um, turns, frequency),
-        "q_series": 2 * math.pi * frequency * wheeler / series_resistance(w_um, s_um, d_um, turns, frequency),
-        "q": quality_factor(w_um, s_um, d_um, turns, frequency),
+        "r_dc_ohm": series_resistance(w_um, s_um, d_um, turns, 0, temperature, corner),
+        "r_ohm": series,
+        "q_series": 2 * math.pi * frequency * wheeler / series,
+        "q": quality_factor(w_um, s_um, d_um, turns, frequency, temperature=temperature, corner=corner),
         "cox_ff": oxide_capacitance(w_um, s_um, d_um, turns) * 1e15,
         "rsub_ohm": resistance,
         "csub_ff": capacitance * 1e15,
@@ -708,6 +729,9 @@ def main(argv=None):
     parser.add_argument("--d", type=float, default=170.0, help="inner diameter in um")
     parser.add_argument("--turns", type=int, default=4)
     parser.add_argument("--frequency", type=float, default=LO_HZ, help="in Hz")
+    parser.add_argument("--corner", choices=list(SHEET_CORNERS), default="typ",
+                        help="resistor corner of the metal sheet resistance")
+    parser.add_argument("--temperature", type=float, default=NOMINAL_C, help="in degrees C")
     parser.add_argument("--spacing", type=float, nargs="*", default=[],
                         help="edge spacings in um of a second coil placed beside the first, for k")
     parser.add_argument("--layout", help="a layout sidecar (build/gds/CELL.json): k of every pair of its coils")
@@ -718,7 +742,7 @@ def main(argv=None):
             for (first, second), k in layout_couplings(arguments.layout).items():
                 print(f"k_{first}_{second} = {k:.6g}")
             return 0
-        sheet = datasheet(*geometry, arguments.frequency)
+        sheet = datasheet(*geometry, arguments.frequency, arguments.temperature, arguments.corner)
         for key, value in sheet.items():
             print(f"{key} = {value:.6g}")
         for spacing in arguments.spacing:

@@ -38,6 +38,7 @@ class Half:
     lg_scale: float = 1.0
     ls_scale: float = 1.0
     temperature: float = 27.0
+    sheet: str = "typ"
 
 
 class Network:
@@ -78,14 +79,14 @@ class Network:
         return dict(zip(self.index, numpy.linalg.solve(self.matrix, current)))
 
 
-def coil(network, a, b, geometry, omega, scale, temperature, prefix):
+def coil(network, a, b, geometry, omega, scale, temperature, prefix, sheet="typ"):
     """Our inductor2 pi model between a and b, substrate to ground; a bare number is a lossless inductance."""
     if isinstance(geometry, (int, float)):
         network.admittance(a, b, 1 / (1j * omega * geometry * scale))
         return
     w, s, d, turns = geometry
-    model = inductor.pi_model(w, s, d, turns, frequency=omega / (2 * math.pi), lscale=scale)
-    model["r"] = inductor.series_resistance(w, s, d, turns, omega / (2 * math.pi), temperature)
+    model = inductor.pi_model(w, s, d, turns, frequency=omega / (2 * math.pi), lscale=scale, temperature=temperature,
+                              corner=sheet)
     network.admittance(a, b, 1 / (model["r"] + 1j * omega * model["l"]))
     substrate = 1 / model["rsub"] + 1j * omega * model["csub"]
     for end in (a, b):
@@ -103,7 +104,7 @@ def solve(half, frequency):
               if not isinstance(geometry, (int, float))]
     network = Network(nodes)
     network.admittance("in", "a", 1j * omega * half.block)
-    coil(network, "a", "g", half.lg, omega, half.lg_scale, half.temperature, "lg")
+    coil(network, "a", "g", half.lg, omega, half.lg_scale, half.temperature, "lg", half.sheet)
     network.admittance("g", "0", 1 / half.gate_bias_ohm + 1j * omega * device.cgb)
     network.admittance("g", "s", 1j * omega * (device.cgs + half.cex))
     network.admittance("g", "d", 1j * omega * device.cgd)
@@ -111,7 +112,7 @@ def solve(half, frequency):
     network.admittance("d", "s", device.gds)
     network.transconductance("d", "s", "g", "s", device.gm)
     network.transconductance("d", "s", "0", "s", device.gmb)
-    coil(network, "s", "0", half.ls, omega, half.ls_scale, half.temperature, "ls")
+    coil(network, "s", "0", half.ls, omega, half.ls_scale, half.temperature, "ls", half.sheet)
     voltages = network.solve({"in": 1.0})
     zin = voltages["in"]
     drain_current = voltages["d"] / half.drain_ohm

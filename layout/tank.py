@@ -49,7 +49,7 @@ MIM_GAP = 2000  # between capacitors of one array
 ARRAY_SPLIT = 3000  # from the coil terminal axis to either capacitor array
 BAR_GAP = 2000  # MIM to TopMetal1 feed bar
 SPINE = 1000  # Metal2 VTUNE spine width
-GATE_SPINE = 2000  # Metal2 gate spine width, wider because it carries the varactor current
+GATE_SPINE = 4000  # Metal2 gate spine width, wider because it carries the varactor current
 BANK_HEIGHT_MAX = 150000  # taller banks are split into columns
 FEED_MAX = 20000  # TopMetal1 feed width; 30 um would need slits (Slt.c)
 

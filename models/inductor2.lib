@@ -1,5 +1,6 @@
 * Lumped pi model of the SG13_dev inductor2 spiral; the same closed forms are in eggstack/inductor.py
 * Units inside are um for lengths and areas. Sources of the constants are listed in the design document.
+* The metal sheet resistances follow rsh_rhigh from a section of the kit's cornerRES.lib, so a deck without that library stops with the ngspice error "Undefined parameter [rsh_rhigh]".
 .param lscale=1
 
 .subckt inductor2 p m sub w=10u s=2.1u d=170u nr_r=4 oxide=1 fskin=1.572e9
@@ -27,13 +28,16 @@
 * modified Wheeler inductance, octagon
 .param lwheeler={2.25*1.2566371e-6*n*n*(outer + du)/2*1e-6/(1 + 3.55*(outer - du)/(outer + du))}
 
-* series resistance, skin effect at fskin, TopMetal2 temperature coefficient on R1
+* metal sheet corner, TopMetal2 7.5, 11 and 14.5 mohm/sq at rsh_rhigh 1020 (bcs), 1360 (typ) and 1700 (wcs)
+.param sheet={1 + (3.5/11)*(rsh_rhigh - 1360)/340}
+
+* series resistance, skin effect at fskin and typical sheet, TopMetal2 temperature coefficient on R1
 .param fs={max(fskin, 1)}
 .param depth2={sqrt(0.011*3e-6/(3.1415927*fs*1.2566371e-6))}
 .param depth1={sqrt(0.018*2e-6/(3.1415927*fs*1.2566371e-6))}
 .param skin2={3e-6/(depth2*(1 - exp(-3e-6/depth2)))}
 .param skin1={2e-6/(depth1*(1 - exp(-2e-6/depth1)))}
-.param rseries={(0.011*len2*skin2 + 0.018*len1*skin1)/wu + arrays*1.1/(nvia*nvia)}
+.param rseries={sheet*(0.011*len2*skin2 + 0.018*len1*skin1)/wu + arrays*1.1/(nvia*nvia)}
 
 * oxide and substrate
 .param cox={oxide*8.8541878e-12*4.1*(area2/11.23 + area1/6.43)*1e-6/2}

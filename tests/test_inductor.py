@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy
 import pytest
@@ -14,6 +15,7 @@ DRAWN = ROOT / "tests" / "fixtures" / "inductor2_w10_s2.1_d170_n4.json"
 RUNS = ROOT / "build" / "inductor"
 TANK = (10.0, 2.1, 170.0, 4)
 LO = 1.572e9
+CORNERS = ("typ", "wcs", "bcs")
 
 
 # modified Wheeler formula
@@ -74,6 +76,54 @@ def test_oxide_capacitance_lowers_q():
     series = 2 * math.pi * LO * inductor.wheeler_inductance(*TANK) / inductor.series_resistance(*TANK)
     assert without == pytest.approx(series)
     assert with_oxide < without
+
+
+# sheet corners
+
+def test_sheet_corners_are_the_process_range():
+    assert inductor.SHEET_CORNERS == {"typ": 0.011, "wcs": 0.0145, "bcs": 0.0075}
+    assert inductor.TM2_SHEET == inductor.SHEET_CORNERS["typ"]
+
+
+@pytest.mark.parametrize("frequency", [0, LO])
+def test_corners_give_resistance_in_the_ratio_of_the_sheet(frequency):
+    # one turn has neither TopMetal1 nor TopVia2
+    single = (10.0, 2.1, 170.0, 1)
+    r = {corner: inductor.series_resistance(*single, frequency, corner=corner) for corner in CORNERS}
+    assert r["bcs"] / r["typ"] == pytest.approx(7.5 / 11, rel=0.005)
+    assert r["wcs"] / r["typ"] == pytest.approx(14.5 / 11, rel=0.005)
+
+    # four turns, less their TopVia2 arrays
+    _, _, arrays = inductor.drawn_length(*TANK)
+    vias = arrays * inductor.TOPVIA2_OHM / inductor.vias_per_array(TANK[0])
+    metal = {corner: inductor.series_resistance(*TANK, frequency, corner=corner) - vias for corner in CORNERS}
+    assert metal["bcs"] / metal["typ"] == pytest.approx(7.5 / 11, rel=0.005)
+    assert metal["wcs"] / metal["typ"] == pytest.approx(14.5 / 11, rel=0.005)
+
+
+def test_corner_defaults_to_typical_and_passes_through():
+    assert inductor.series_resistance(*TANK) == inductor.series_resistance(*TANK, corner="typ")
+    assert inductor.pi_model(*TANK, corner="wcs")["r"] == inductor.series_resistance(*TANK, corner="wcs")
+    hot = inductor.pi_model(*TANK, temperature=85, corner="wcs")["r"]
+    assert hot == inductor.series_resistance(*TANK, temperature=85, corner="wcs")
+    q = {corner: inductor.quality_factor(*TANK, corner=corner) for corner in CORNERS}
+    assert q["wcs"] < q["typ"] < q["bcs"]
+    assert inductor.quality_factor(*TANK, temperature=85) < q["typ"]
+
+
+@pytest.mark.parametrize("corner", ["wsc", "WCS", "res_wcs", "", None, 1.3])
+def test_garbled_sheet_corner_fails(corner):
+    message = f"sheet corner must be one of typ, wcs, bcs, got {corner!r}"
+    with pytest.raises(EggstackError, match=re.escape(message)):
+        inductor.series_resistance(*TANK, corner=corner)
+    with pytest.raises(EggstackError, match=re.escape(message)):
+        inductor.quality_factor(*TANK, corner=corner)
+
+
+def test_command_refuses_a_garbled_corner(capsys):
+    with pytest.raises(SystemExit):
+        inductor.main(["--corner", "wsc"])
+    assert "invalid choice: 'wsc'" in capsys.readouterr().err
 
 
 # geometry limits
@@ -236,6 +286,7 @@ def test_far_coils_follow_the_dipole_formula(coil):
 # the model file in ngspice
 
 DECK = """inductor2 model against eggstack.inductor
+.lib {res} res_{corner}
 .include {lib}
 XA pa ma 0 inductor2 w=10u s=2.1u d=170u nr_r=4
 XB pb mb 0 inductor2 w=10u s=2.1u d=170u nr_r=4 fskin=1e6
@@ -274,26 +325,54 @@ let yc_im{tag} = imag(-i(vpc))
 print r_lo{tag} l_lo{tag} ya_re{tag} ya_im{tag} yc_re{tag} yc_im{tag}"""
 
 
+def resistor_corners():
+    return spice.pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+
+
+def failure_log(deck, name):
+    """Log of a deck that must fail in ngspice."""
+    with pytest.raises(EggstackError, match="ngspice failed"):
+        spice.run(deck, RUNS / name, name)
+    return (RUNS / name / f"{name}.log").read_text()
+
+
 @pytest.fixture(scope="module")
-def ngspice():
-    deck = DECK.format(lib=spice.INDUCTOR_MODEL, lo_block=LO_BLOCK.format(tag=""),
-                       lo_block_09=LO_BLOCK.format(tag="_09"), lo_block_11=LO_BLOCK.format(tag="_11"))
-    expect = ["r_low", "l_low", "r_lo", "l_lo", "l_lo_09", "l_lo_11", "ya_re", "yc_re"]
-    return spice.run(deck, RUNS / "model", "model", expect=expect).figures
+def model_runs():
+    runs = {}
+
+    def figures(corner):
+        if corner not in runs:
+            deck = DECK.format(res=resistor_corners(), corner=corner, lib=spice.INDUCTOR_MODEL,
+                               lo_block=LO_BLOCK.format(tag=""), lo_block_09=LO_BLOCK.format(tag="_09"),
+                               lo_block_11=LO_BLOCK.format(tag="_11"))
+            expect = ["r_low", "l_low", "r_lo", "l_lo", "l_lo_09", "l_lo_11", "ya_re", "yc_re"]
+            runs[corner] = spice.run(deck, RUNS / "model" / corner, "model", expect=expect).figures
+        return runs[corner]
+
+    return figures
 
 
-def test_model_file_matches_python_at_low_frequency(ngspice):
-    assert ngspice["l_low"] == pytest.approx(inductor.wheeler_inductance(*TANK), rel=0.01)
-    assert ngspice["r_low"] == pytest.approx(inductor.series_resistance(*TANK, 1e6), rel=0.01)
+@pytest.fixture(scope="module")
+def ngspice(model_runs):
+    return model_runs("typ")
 
 
-def test_model_file_matches_python_at_the_lo(ngspice):
-    model = inductor.pi_model(*TANK, LO)
-    assert ngspice["l_lo"] == pytest.approx(model["l"], rel=0.01)
-    assert ngspice["r_lo"] == pytest.approx(model["r"], rel=0.01)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_file_matches_python_at_low_frequency(model_runs, corner):
+    figures = model_runs(corner)
+    assert figures["l_low"] == pytest.approx(inductor.wheeler_inductance(*TANK), rel=0.01)
+    assert figures["r_low"] == pytest.approx(inductor.series_resistance(*TANK, 1e6, corner=corner), rel=0.01)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_file_matches_python_at_the_lo(model_runs, corner):
+    figures = model_runs(corner)
+    model = inductor.pi_model(*TANK, LO, corner=corner)
+    assert figures["l_lo"] == pytest.approx(model["l"], rel=0.01)
+    assert figures["r_lo"] == pytest.approx(model["r"], rel=0.01)
     y11, _ = inductor.admittance(model, LO)
-    assert ngspice["ya_re"] == pytest.approx(y11.real, rel=0.01)
-    assert ngspice["ya_im"] == pytest.approx(y11.imag, rel=0.01)
+    assert figures["ya_re"] == pytest.approx(y11.real, rel=0.01)
+    assert figures["ya_im"] == pytest.approx(y11.imag, rel=0.01)
 
 
 def test_lscale_scales_only_the_inductance(ngspice):
@@ -312,6 +391,7 @@ def test_oxide_zero_leaves_the_series_branch(ngspice):
 
 def test_model_file_resistance_follows_temperature():
     deck = f"""inductor2 model at 85 C
+.lib {resistor_corners()} res_typ
 .include {spice.INDUCTOR_MODEL}
 .temp 85
 XA pa ma 0 inductor2 w=10u s=2.1u d=170u nr_r=4
@@ -332,6 +412,7 @@ print r_hot
 
 def test_model_file_with_a_garbled_parameter_fails():
     deck = f"""garbled inductor parameter
+.lib {resistor_corners()} res_typ
 .include {spice.INDUCTOR_MODEL}
 XA pa 0 0 inductor2 w=10u s=2.1u d=170u nr_r=four
 VPA pa 0 dc 0 ac 1
@@ -341,8 +422,119 @@ print v(pa)
 .endc
 .end
 """
-    with pytest.raises(EggstackError, match="ngspice failed"):
-        spice.run(deck, RUNS / "garbled", "garbled")
+    log = failure_log(deck, "garbled")
+    assert "Undefined parameter [four]" in log and "Undefined parameter [rsh_rhigh]" not in log
+
+
+def test_model_file_without_the_resistor_corners_fails():
+    deck = f"""inductor2 model without cornerRES.lib
+.include {spice.INDUCTOR_MODEL}
+XA pa 0 0 inductor2 w=10u s=2.1u d=170u nr_r=4
+VPA pa 0 dc 0 ac 1
+.control
+ac lin 1 1e6 1e6
+print v(pa)
+.endc
+.end
+"""
+    assert "Undefined parameter [rsh_rhigh]" in failure_log(deck, "no_corner")
+
+
+COIL_DECK = """inductor2 model in the {section} section
+.lib {res} {section}
+.include {lib}
+XA pa ma 0 inductor2 w=10u s=2.1u d=170u nr_r=4 fskin=1e6
+XB pb mb 0 inductor2 w=10u s=2.1u d=220u nr_r=4 fskin=1e6
+RRH rh 0 {{rsh_rhigh}}
+VPA pa 0 dc 0 ac 1
+VMA ma 0 dc 0
+VPB pb 0 dc 0 ac 1
+VMB mb 0 dc 0
+VRH rh 0 dc 1 ac 1
+.control
+let sample = 0
+dowhile sample < {samples}
+ac lin 1 1e6 1e6
+let ra = real(1/i(vma))
+let rb = real(1/i(vmb))
+let rhigh = real(-1/i(vrh))
+echo "ra$&sample = $&ra"
+echo "rb$&sample = $&rb"
+echo "rhigh$&sample = $&rhigh"
+reset
+let sample = sample + 1
+end
+.endc
+.end
+"""
+
+
+def resistance_at_rhigh(geometry, rhigh):
+    """Model resistance at 1 MHz for a given rsh_rhigh, by the model file's linear map."""
+    _, _, arrays = inductor.drawn_length(*geometry)
+    vias = arrays * inductor.TOPVIA2_OHM / inductor.vias_per_array(geometry[0])
+    scale = 1 + (3.5 / 11) * (rhigh - 1360) / 340
+    return (inductor.series_resistance(*geometry, 1e6) - vias) * scale + vias
+
+
+def coil_samples(section, samples):
+    deck = COIL_DECK.format(res=resistor_corners(), lib=spice.INDUCTOR_MODEL, section=section, samples=samples)
+    figures = spice.run(deck, RUNS / section, "coil", expect=[f"ra{samples - 1}"]).figures
+    return [(figures[f"rhigh{k}"], figures[f"ra{k}"], figures[f"rb{k}"]) for k in range(samples)]
+
+
+@pytest.mark.parametrize("section, corner", [
+    ("res_typ_mismatch", "typ"), ("res_wcs_mismatch", "wcs"), ("res_bcs_mismatch", "bcs"),
+])
+def test_mismatch_sections_keep_the_corner_sheet(section, corner):
+    for _, first, second in coil_samples(section, 2):
+        assert first == pytest.approx(inductor.series_resistance(*TANK, 1e6, corner=corner), rel=1e-4)
+        assert second == pytest.approx(inductor.series_resistance(10.0, 2.1, 220.0, 4, 1e6, corner=corner), rel=1e-4)
+
+
+def test_statistical_section_draws_one_sheet_per_sample_for_every_coil():
+    samples = coil_samples("res_typ_stat", 3)
+    for rhigh, first, second in samples:
+        assert first == pytest.approx(resistance_at_rhigh(TANK, rhigh), rel=1e-4)
+        assert second == pytest.approx(resistance_at_rhigh((10.0, 2.1, 220.0, 4), rhigh), rel=1e-4)
+    assert len({first for _, first, _ in samples}) == 3
+
+
+# Q at the corners, as the design document lists it
+
+L1_HZ = 1575.42e6
+CORNER_TEMPERATURES = {"typ": 27.0, "wcs": 85.0, "bcs": -40.0}
+# the tank coil, and [lg] and [ls] of design/qlmv.toml
+Q_COILS = {"tank": (10.0, 2.1, 220.0, 4), "lg": (6.0, 2.1, 164.93, 8), "ls": (12.0, 2.1, 108.29, 2)}
+
+Q_DECK = """inductor2 Q at the {corner} sheet and {temperature:g} C
+.lib {res} res_{corner}
+.include {lib}
+.temp {temperature:g}
+{coils}
+.control
+ac lin 1 {frequency:g} {frequency:g}
+{figures}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_file_gives_the_python_q_at_each_corner_and_its_temperature(corner):
+    temperature = CORNER_TEMPERATURES[corner]
+    coils, figures = [], []
+    for name, (w, s, d, turns) in Q_COILS.items():
+        coils.append(f"X{name} p{name} 0 0 inductor2 w={w:g}u s={s:g}u d={d:g}u nr_r={turns} fskin={L1_HZ:g}")
+        coils.append(f"I{name} 0 p{name} dc 0 ac 1")
+        figures.append(f"let q{name} = imag(v(p{name}))/real(v(p{name}))")
+        figures.append(f'echo "q_{name} = $&q{name}"')
+    deck = Q_DECK.format(corner=corner, temperature=temperature, res=resistor_corners(), lib=spice.INDUCTOR_MODEL,
+                         coils="\n".join(coils), frequency=L1_HZ, figures="\n".join(figures))
+    result = spice.run(deck, RUNS / f"q_{corner}", "q", expect=[f"q_{name}" for name in Q_COILS]).figures
+    for name, geometry in Q_COILS.items():
+        expected = inductor.quality_factor(*geometry, L1_HZ, temperature=temperature, corner=corner)
+        assert result[f"q_{name}"] == pytest.approx(expected, rel=0.01)
 
 
 # coupling of coils as a layout places them

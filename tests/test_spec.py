@@ -222,7 +222,7 @@ def test_whole_number_as_float_fails(tmp_path):
     ("if_load", "c_per_side_pf", "-1.0", "is below the minimum 0 pF"),
     ("supply", "vdd", "1.6", "is above the maximum 1.5 V"),
     ("band", "if_mhz", "0.0", "is not above the minimum 0 MHz"),
-    ("hand", "core_loop_gain", "1.0", "is not above the minimum 1"),
+    ("hand", "core_loop_gain", "0.0", "is not above the minimum 0"),
     ("hand", "lna_gm_over_id", "45.0", "is above the maximum 40 S/A"),
     ("bounds", "varactor_units", "[0, 6]", "0 is below the minimum 1"),
     ("bounds", "load_l_um", "[0.1, 2.0]", "0.1 is below the minimum 0.13 um"),
