@@ -31,7 +31,7 @@ RCALL CALO 0 1e12 noisy=0
 op
 sp lin 81 1565e6 1585e6
 let sdd = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
-let sdd_db = db(sdd)
+let sdd_db = db(mag(sdd) + 1e-15)
 meas sp s11_worst_db max sdd_db
 meas sp s11_worst_at max_at sdd_db
 let s11w = s11_worst_db
@@ -47,7 +47,11 @@ noise v(x1.dp, x1.dn) vp1 lin 1 1575.42e6 1575.42e6
 let out2 = onoise_spectrum*onoise_spectrum
 set output = "$&out2"
 noise v(calo) vcal lin 1 1575.42e6 1575.42e6
-let nf = 10*log10(1 + $output/(onoise_spectrum*onoise_spectrum*$transfer))
-echo "nf_db = $&nf"
+if $transfer > 0
+  let nf = 10*log10(1 + $output/(onoise_spectrum*onoise_spectrum*$transfer))
+  echo "nf_db = $&nf"
+else
+  echo "failure: no signal reaches the LNA drains, so there is no noise figure"
+end
 .endc
 .end

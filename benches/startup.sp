@@ -1,9 +1,10 @@
 QLMV start-up from a supply ramp
 * VDD, VDDS and IREF ramp from zero in 100 ns, with no initial condition, and the
-* LO must start by itself. settle_ns runs from the end of the ramp to the last
-* moment the I core's differential LO amplitude (peak-to-peak over each window
-* of twin/2 over two) leaves 10 % of its final value, the mean over the last
-* tfinal. The bench fails, printing no figure, when the IF outputs keep an offset
+* LO must start by itself. settle_ns runs from the end of the ramp to the end of
+* the last window of twin, counted back from tstop, in which the I core's
+* differential LO amplitude (half its peak-to-peak) lies more than 10 % from its
+* final value, half the peak-to-peak over the last tfinal. The bench fails,
+* printing no figure, when the IF outputs keep an offset
 * of 10 mV or more, when the Q core's LO does not lead the I core's by 90 degrees
 * within 45, or when an oscillation below the LO settles at the IF outputs.
 

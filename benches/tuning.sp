@@ -40,6 +40,7 @@ echo "lscale = $&lscale_run"
 let k = 0
 let flow = 1e12
 let fhigh = 0
+let measured = 0
 while k < 3
   let te = tfirst + k*tpoint
   let tb = te - tmeas
@@ -60,6 +61,7 @@ while k < 3
     let fr = fread/1e6
     echo "f_read_mhz_$&k = $&fr"
     echo "f_mhz_$&k = $&f"
+    let measured = measured + 1
     if f < flow
       let flow = f
     end
@@ -69,7 +71,7 @@ while k < 3
   end
   let k = k + 1
 end
-if fhigh > 0
+if measured = 3
   echo "f_low_mhz = $&flow"
   echo "f_high_mhz = $&fhigh"
 end

@@ -1,0 +1,14 @@
+* Resistive input: 25 ohm from each RF pin to its drain net and 50 ohm from there to VSS
+.subckt qlmv VDD VSS RFP RFN IFIP IFIN IFQP IFQN VTUNE IREF VDDS
+RP1 RFP DP 25
+RP2 DP VSS 50
+RN1 RFN DN 25
+RN2 DN VSS 50
+
+* DC paths for the bench's sources and loads
+RIREF IREF VSS 10k
+RIP IFIP VSS 10k
+RIN IFIN VSS 10k
+RQP IFQP VSS 10k
+RQN IFQN VSS 10k
+.ends qlmv
