@@ -36,7 +36,15 @@ The tests and sign-off run with
 
 which runs pytest, builds the layout and the extraction, runs
 `signoff run signoff/qlmv.toml` and prints `signoff/pending`, the list of what
-is not met or not built yet.
+is not met or not built yet. Sign-off runs the match, tuning and start-up benches
+on the whole cell's schematic at every corner; until the cell has a layout, its
+rows are judged on the schematic and stay open.
+
+Two longer runs are make targets and not part of `make test`:
+`make tuning-sweep` (the 25-step VTUNE sweep at every corner and inductance
+scale against the tuning bench, about 3,000 core-seconds, written to
+`doc/tuning_sweep.rst`) and `make study-extracted` (the tank study on our own
+extracted netlist).
 
 ## Tools
 
