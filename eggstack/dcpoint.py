@@ -11,8 +11,7 @@ from pathlib import Path
 
 from eggstack import hand, qlmv, spice
 from eggstack.design import load_tank
-from eggstack.errors import EggstackError
-from eggstack.fileio import write_atomic
+from eggstack.fileio import fragment_main
 from eggstack.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,21 +113,15 @@ def fragment(spec, point, results, run):
     return "\n".join(lines)
 
 
+def make():
+    spec = load_spec(SPEC)
+    corners = spice.corners(spec.limits_path)
+    point = predict(spec, corners)
+    return fragment(spec, point, simulate(corners), hand.run_name())
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0]) if argv else FRAGMENT
-    try:
-        spec = load_spec(SPEC)
-        corners = spice.corners(spec.limits_path)
-        point = predict(spec, corners)
-        results = simulate(corners)
-        text = fragment(spec, point, results, hand.run_name())
-    except EggstackError as error:
-        print(f"eggstack: {error}", file=sys.stderr)
-        return 1
-    write_atomic(out, text)
-    print(text)
-    return 0
+    return fragment_main(make, sys.argv[1:] if argv is None else argv, FRAGMENT)
 
 
 if __name__ == "__main__":

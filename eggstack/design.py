@@ -102,13 +102,18 @@ def read_toml(path):
         raise EggstackError(path, f"not valid TOML ({error})") from None
 
 
+def _cell_name(cell, path):
+    name = cell.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise EggstackError(path, f"[cell] name = {name!r} is not a cell name")
+    return name
+
+
 def load_tank(path="design/tank.toml"):
     path = Path(path)
     data = read_toml(path)
     cell = _table(data, "cell", path)
-    name = cell.get("name")
-    if not isinstance(name, str) or not name.isidentifier():
-        raise EggstackError(path, f"[cell] name = {name!r} is not a cell name")
+    name = _cell_name(cell, path)
     ports = cell.get("ports")
     if not isinstance(ports, list) or not all(isinstance(p, str) for p in ports):
         raise EggstackError(path, "[cell] ports is not a list of names")
@@ -228,9 +233,7 @@ def load_qlmv(path="design/qlmv.toml", root=None):
     path = Path(path)
     data = read_toml(path)
     cell = _table(data, "cell", path)
-    name = cell.get("name")
-    if not isinstance(name, str) or not name.isidentifier():
-        raise EggstackError(path, f"[cell] name = {name!r} is not a cell name")
+    name = _cell_name(cell, path)
     ports = cell.get("ports")
     if ports != QLMV_PORTS:
         raise EggstackError(path, f"[cell] ports must be {QLMV_PORTS}, not {ports}")

@@ -1,4 +1,5 @@
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -19,3 +20,18 @@ def write_atomic(path, text):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+def fragment_main(make, argv, default):
+    """Command line of a document generator: make() returns the text, written to argv[0] or default."""
+    from eggstack.errors import EggstackError
+
+    out = Path(argv[0]) if argv else default
+    try:
+        text = make()
+    except EggstackError as error:
+        print(f"eggstack: {error}", file=sys.stderr)
+        return 1
+    write_atomic(out, text)
+    print(text)
+    return 0

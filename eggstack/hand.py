@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from eggstack import devices, inductor, match, spice
-from eggstack.design import load_tank, read_toml
+from eggstack.design import load_tank
 from eggstack.errors import EggstackError
 from eggstack.fileio import write_atomic
 from eggstack.spec import load_spec

@@ -58,25 +58,31 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def write_tank(design="design/tank.toml", out="cells/tank.spice"):
     tank = load_tank(design)
-    source = Path(design).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
-    text = tank_netlist(tank, source=str(source))
-    write_atomic(out, text)
+    write_atomic(out, tank_netlist(tank, source=source_name(design)))
     return Path(out)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    design = argv[0] if argv else "design/tank.toml"
-    out = argv[1] if len(argv) > 1 else "cells/tank.spice"
+def source_name(design):
+    """The design file as the netlist header names it: relative to the project where it lies inside."""
+    source = Path(design).resolve()
+    return str(source.relative_to(ROOT) if source.is_relative_to(ROOT) else source)
+
+
+def writer_main(write, argv, design, out):
+    """Command line of a netlist writer: [DESIGN [OUT]]."""
+    design = argv[0] if argv else design
+    out = argv[1] if len(argv) > 1 else out
     try:
-        write_tank(design, out)
+        write(design, out)
     except EggstackError as error:
         print(f"eggstack: {error}", file=sys.stderr)
         return 1
     print(f"wrote {out}")
     return 0
+
+
+def main(argv=None):
+    return writer_main(write_tank, sys.argv[1:] if argv is None else argv, "design/tank.toml", "cells/tank.spice")
 
 
 if __name__ == "__main__":

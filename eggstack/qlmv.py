@@ -11,7 +11,7 @@ from eggstack import spice
 from eggstack.design import load_qlmv
 from eggstack.errors import EggstackError
 from eggstack.fileio import write_atomic
-from eggstack.netlist import tank_netlist
+from eggstack.netlist import source_name, tank_netlist, writer_main
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -176,11 +176,7 @@ def qlmv_netlist(cell, source="design/qlmv.toml"):
 
 
 def write_qlmv(design="design/qlmv.toml", out="cells/qlmv.spice"):
-    cell = load_qlmv(design)
-    source = Path(design).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
-    write_atomic(out, qlmv_netlist(cell, source=str(source)))
+    write_atomic(out, qlmv_netlist(load_qlmv(design), source=source_name(design)))
     return Path(out)
 
 
@@ -213,16 +209,7 @@ def run_bench(bench, corner, folder, expect=(), params=None, cells=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    design = argv[0] if argv else "design/qlmv.toml"
-    out = argv[1] if len(argv) > 1 else "cells/qlmv.spice"
-    try:
-        write_qlmv(design, out)
-    except EggstackError as error:
-        print(f"eggstack: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {out}")
-    return 0
+    return writer_main(write_qlmv, sys.argv[1:] if argv is None else argv, "design/qlmv.toml", "cells/qlmv.spice")
 
 
 if __name__ == "__main__":

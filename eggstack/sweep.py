@@ -12,8 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from eggstack import hand, qlmv, spice, study
-from eggstack.errors import EggstackError
-from eggstack.fileio import write_atomic
+from eggstack.fileio import fragment_main
 from eggstack.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,19 +82,13 @@ def fragment(rows, run):
     return "\n".join(lines)
 
 
+def make():
+    spec = load_spec(SPEC)
+    return fragment(run_all(spice.corners(spec.limits_path), spec.lscales), hand.run_name())
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0]) if argv else FRAGMENT
-    try:
-        spec = load_spec(SPEC)
-        rows = run_all(spice.corners(spec.limits_path), spec.lscales)
-        text = fragment(rows, hand.run_name())
-    except EggstackError as error:
-        print(f"eggstack: {error}", file=sys.stderr)
-        return 1
-    write_atomic(out, text)
-    print(text)
-    return 0
+    return fragment_main(make, sys.argv[1:] if argv is None else argv, FRAGMENT)
 
 
 if __name__ == "__main__":
