@@ -202,3 +202,21 @@ def test_module_has_no_band_constant(module):
     for figure in ("1575", "1572", "1565", "1585", "1525", "1619", "3e6"):
         assert figure not in text, figure
     assert not re.search(r"\b1\.5\d*e9\b", text)
+
+
+# the predicted LO against the tuning bench
+
+LO_TOLERANCE = 0.02
+
+
+@pytest.mark.xfail(strict=True, reason="the hand's LO lies above the tuning bench by more than 2 %: 1891 against "
+                                       "1834 MHz at VTUNE 0 at tt, lscale 1 (3.1 %), and by up to 5 % at fast, "
+                                       "because its tank load leaves out the large-signal capacitance of the "
+                                       "cross-coupled core under the LO")
+def test_predicted_lo_agrees_with_the_tuning_bench(solved, tmp_path):
+    _, point = solved
+    row = next(row for row in point.predicted["span"] if row["corner"] == "tt" and row["lscale"] == 1.0)
+    bench = qlmv.run_bench(ROOT / "benches" / "tuning.sp", spice.corner("tt"), tmp_path,
+                           expect=["f_mhz_0", "f_mhz_2"], params={"lscale": 1.0}).figures
+    assert bench["f_mhz_0"] == pytest.approx(row["f_high_hz"] / 1e6, rel=LO_TOLERANCE)
+    assert bench["f_mhz_2"] == pytest.approx(row["f_low_hz"] / 1e6, rel=LO_TOLERANCE)
