@@ -131,15 +131,11 @@ sequence reverses.
 
 The sequence comes from the coupling of the two cores. The coupling gates of
 XCOREI take TPQ and TNQ, while those of XCOREQ take TNI and TPI, and that one
-inversion makes the Q core's LO lead the I core's. A scratch transient of the
-whole schematic at tt showed it (VTUNE 0.5 V, the specified IF load, RFP and
-RFN each through 50 ohm to ground with no tone, 300 ns at a 10 ps maximum step,
-from the DC point with SUCAP set to 0 V, on the design point of commit e1f40fa,
-run on 2026-12-20 at 04:07 UTC, 25.3 core-seconds, folder not kept). In 20 ns
-windows from 150 to 300 ns the LO was at 1424.9 to 1427.1 MHz with a
-differential peak of 0.51 V on each core, and the Q core's differential tank
-voltage led the I core's by 89.0 to 90.5 degrees (93.2 degrees in the window
-at 100 ns).
+inversion makes the Q core's LO lead the I core's. The start-up bench reads the
+lead after a supply ramp from zero at every corner. In the signoff run of
+2026-12-20 04:44 UTC the Q core's differential tank voltage led the I core's by
+90.0 to 90.13 degrees, with the LO at 1381 to 1399 MHz at VTUNE 0.6 V (Benches
+on the schematic, section Figures at every corner).
 
 The sign of the IF sequence then follows from the mixers' wiring. Both quads
 take LOP on their tank's P node, so with LO_I = cos(w_LO t) and
@@ -147,9 +143,11 @@ LO_Q = cos(w_LO t + theta_Q), an RF tone at w_RF gives IF_I = cos(w_IF t) and
 IF_Q = cos(w_IF t - theta_Q), with w_IF = w_RF - w_LO. The Q output therefore
 lags the I output by the LO's lead of 90 degrees.
 
-No bench checks the sequence yet. The start-up bench that fails on the wrong
-sequence after a supply ramp, and the signed phase of the conversion bench, are
-open (plan:check:iq_sequence and plan:bench:startup in ``signoff/pending``).
+The start-up bench fails when the Q core's LO does not lead the I core's by
+90 degrees within 45, so a cell that starts in the other quadrature mode
+prints no start-up figure. It checks the LO of the two cores, not the IF
+outputs. The signed I/Q phase of the IF outputs waits for the conversion bench
+(plan:check:iq_sequence in ``signoff/pending``).
 
 Bias
 ====
@@ -181,12 +179,14 @@ currents added, run on 2026-12-20 at 04:10 UTC at commit e1f40fa at every
 corner, folder not kept), T was at 0.200 V and TR at 0.182 V at tt, and M_b
 carried 2.18 to 2.20 mA over the corners. In a second scratch deck at tt, M_b
 alone at the same gate voltage and at TR's drain voltage gave 106.0 times its
-replica unit's current.
+replica unit's current. The replica, M_b, the LNA and the CMFB tails are the
+same at the present point. Of the bias, only the ladder below VCM has changed
+since, to move VCP from 0.40 to 0.25 V.
 
 A ladder of four rppd from VDD to VSS gives the remaining bias voltages. VBG
 biases the core gates, VCM is the reference of the IF common mode, and VCP
-biases the gates of the coupling PMOS. The ladder current is separate from
-IREF, and every bias node has its own cap_cmim to VSS.
+(0.25 V) biases the gates of the coupling PMOS. The ladder current is separate
+from IREF, and every bias node has its own cap_cmim to VSS.
 
 IF loads and common-mode feedback
 =================================
@@ -200,6 +200,18 @@ the other, a PMOS mirror loads it, and its tail is biased from VBT. VC rises
 when the common mode rises above VCM, which turns the PMOS loads down and brings
 the A nodes back. VC is tied to VDD by a cap_cmim, so at high frequency the
 PMOS loads see their gates follow their sources.
+
+The CMFB loop rings when the cell starts, which is a known weakness and an
+open design finding. A run of the start-up bench at slow with the bias nodes
+traced (a scratch run of 2026-12-20, folder not kept) shows it. Until VBT
+comes up, near 500 ns, the CMFB tails are off, VC sits near VDD and the IF
+loads are off. From 450 to about 900 ns the loop then rings at a period of
+about 100 ns before it settles, with VC between 0.65 and 0.76 V, the IF
+outputs between 0.75 and 1.06 V and the supply current between 0.9 and
+2.8 mA. By estimate the loop has two poles, at the amplifier's output with
+its 2 pF and at the A nodes with their 22 pF, and a loop gain near 2,000,
+which leaves it poorly damped. The ringing takes up much of the start-up time
+at slow (Benches on the schematic, section Start-up at the slow corner).
 
 QVCO core
 =========
@@ -218,15 +230,26 @@ the on-resistance in series with the gate, which is how the two cores lock in
 quadrature. The coupling strength is set by VCP and the PMOS width rather than
 by the LO swing.
 
+VCP sits at 0.25 V, which turns the coupling PMOS further on than the 0.40 V
+of commit e1f40fa and puts less resistance in series with the core gates.
+Once the coil model took the slow corner's sheet, the point of that commit
+stopped oscillating at slow as VTUNE rose. With VCP at 0.25 V and the same
+34 um coupling PMOS the cell oscillates at every corner and lscale (Start
+point (eggstack hand), section Cores and coupling devices). The design point
+has 70 um cores and 34 um coupling PMOS.
+
 Start-up circuit
 ----------------
 
 The injecting PMOS XMS2 has its source on VDDS, its drain on TPI and its gate
 on SUCAP. A long, narrow PMOS with its gate on VSS charges the start-up
-capacitor on SUCAP from VDDS. At the DC point SUCAP is at VDDS and XMS2 is off. Every LO
-bench sets SUCAP to 0 V at t = 0, so XMS2 injects current into TPI until the
-capacitor has charged, and the one-sided kick moves the cell off its balance
-point. A dummy of XMS2 with its gate on VDDS is held off and loads TPQ the same
+capacitor on SUCAP from VDDS. At the DC point SUCAP is at VDDS and XMS2 is
+off. Every LO bench that starts from the DC point (the tuning bench and the
+tuning sweep) sets SUCAP to 0 V at t = 0 by .ic, so XMS2 injects current into
+TPI until the capacitor has charged, and the one-sided kick moves the cell off
+its balance point. The start-up bench has no initial condition. It ramps VDD,
+VDDS and IREF from zero, and SUCAP, which lags VDDS, kicks the tank during the
+ramp. A dummy of XMS2 with its gate on VDDS is held off and loads TPQ the same
 way, so both cores see the same capacitance from the start-up circuit.
 
 DC point at every corner
@@ -241,21 +264,21 @@ IF pair in turn from 1 kHz to 30 MHz. ``python3 -m eggstack.dcpoint``
 (``make dc-point``) runs it at every corner beside the solver's prediction and
 writes the table below.
 
-The bench agrees with the prediction to within 12 mV on every node voltage.
-The tank nodes sit 12 mV below the planned VCM. A run of
-``signoff sim signoff/qlmv.toml op --schematic --corner tt,slow,fast``
-(2026-12-20 04:10 UTC, commit e1f40fa), which prints the same figures as the
-table's bench columns and VCM and the A nodes besides, shows where this comes
-from. The ladder's VCM is 6 to 8 mV low, the A nodes settle less than 1 mV
-below VCM, and the coil's DC resistance drops 3 to 5 mV more. The switches,
-whose gates sit on the tank nodes and which carry the higher current described
-below, drop 3 to 6 mV more than predicted, and the mixer outputs are 1 to 7 mV
-low, so the LNA drains are 7 to 11 mV low. The LNA pair therefore keeps 9 to
-13 mV less margin than predicted (61 mV at slow against the rule of 50 mV),
-while the IF loads keep 4 to 7 mV more. M_b's margin is within 4 mV of the
-prediction at every corner.
+The bench agrees with the prediction to within 13 mV on every node voltage.
+The tank nodes sit 11 to 13 mV below the planned VCM. The run that made the
+table (2026-12-20 04:58 UTC, commit ab18eee with changes) prints VCM and the A
+nodes besides, and shows where this comes from. The ladder's VCM is 6 to 8 mV
+low, the A nodes settle less than 1 mV below VCM, and the coil's DC resistance
+drops 2 to 7 mV more, most at slow and least at fast, where the coil's sheet
+and temperature are highest and lowest. The switches, whose gates sit on the
+tank nodes and which carry the higher current described below, drop 3 to
+7 mV more than predicted, and the mixer outputs are 2 to 7 mV low, so the LNA
+drains are 8 to 10 mV low. The LNA pair therefore keeps 8 to 14 mV less margin
+than predicted (60 mV at slow against the rule of 50 mV), while the IF loads
+keep 4 to 7 mV more. M_b's margin is within 4 mV of the prediction at every
+corner.
 
-The supply current is 2.31 to 2.33 mA against the 2.24 mA predicted. In the
+The supply current is 2.31 to 2.32 mA against the 2.24 mA predicted. In the
 scratch operating point named in section Bias, M_b carried 2.8 to 3.7 % more
 than IREF times the mirror ratio, and each CMFB tail carried 33.6 to 35.0 uA
 against the 30.1 uA predicted. The amplifier's tail node sits at 0.54 to
@@ -264,8 +287,8 @@ second scratch deck of section Bias the same device at tt, at the same gate
 voltage, carried 31.1 uA with its drain at 0.46 V.
 
 The real part of the IF impedance stays positive at every corner, so the cores
-do not latch at the IF. Its least value per side (36 to 49 ohm) is 12 to
-20 ohm above the prediction. In the scratch operating point of section Bias it
+do not latch at the IF. Its least value per side (36 to 49 ohm) is 13 to
+21 ohm above the prediction. In the scratch operating point of section Bias it
 lies at 30 MHz, the top of the sweep, at every corner, where the predicted
 least value lies too.
 

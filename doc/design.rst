@@ -14,7 +14,9 @@ The cell
 The whole-cell schematic as built, its ports, bias and DC point at every
 corner are described in The QLMV cell. The rules by which ``eggstack hand``
 sizes it, the start point's predicted figures and their check against ngspice
-are in Start point (eggstack hand).
+are in Start point (eggstack hand). The benches that measure the cell's rows
+on the schematic, and their figures at every corner, are in Benches on the
+schematic.
 
 Documents
 ---------
@@ -55,6 +57,12 @@ Each part of the cell gets a document of its own as it is built.
      - How the start-point solver characterises the devices and sizes the
        cell, its predictions, the start point's tables and the input match
        against ngspice
+   * - Benches on the schematic
+     - doc/benches.rst
+     - The match, tuning and start-up benches of the whole cell, their
+       figures at every corner against the start point, start-up at the slow
+       corner, the tuning sweep, the S11 proof, the ls_halved fault and the
+       benches' run cost
    * - Design review findings
      - doc/design_review.rst
      - The findings of the reviews of the plan, and the test or run that carries

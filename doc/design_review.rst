@@ -33,8 +33,13 @@ First review
        QVCO core). ``benches/op.sp`` drives a differential current into each
        IF pair from 1 kHz to 30 MHz at every corner, and the least real part
        per side is positive, 36 to 49 ohm (The QLMV cell, section DC point at
-       every corner). The start-up bench's settled IF offset under 10 mV
-       still waits for plan:bench:startup.
+       every corner). The start-up bench fails when either IF pair keeps an
+       offset of 10 mV or more once the LO has settled, or when a slow
+       oscillation swings the 4 ns means of the IF outputs by 10 mV or more
+       over the last 100 ns. At every corner it reads offsets of -1.18 to
+       1.35 mV and swings of 1.6 to 4.1 mV (Benches on the schematic, section
+       Figures at every corner). ``tests/test_benches.py`` holds both limits just inside
+       and just outside on an ideal source.
    * - R2
      - From the DC operating point the start-up capacitor is already charged,
        so the cell rests at balance and no LO appears (3e-14 V after 1 us in a
@@ -43,22 +48,29 @@ First review
      - Every LO bench sets the labelled start-up node SUCAP to 0 V by .ic and
        waits out the start-up time. A bench with no LO fails.
      - The start-up circuit is built (qlmv_startup, with SUCAP labelled at
-       the top level of the cell), and a scratch transient of the whole
-       schematic from the DC point with SUCAP set to 0 V started the LO (The
-       QLMV cell, sections Start-up circuit and Ports). The LO benches that
-       use SUCAP and fail when no LO appears wait for plan:bench:tuning and
-       plan:bench:startup. The tank's own tuning bench applies the same rule.
-       It starts from an asymmetric initial condition, and its frequency
-       reader fails when no oscillation is found (tests/test_study.py).
+       the top level of the cell). Every LO bench of the whole cell either
+       kicks the QVCO by .ic v(x1.sucap)=0 from the DC point (the tuning
+       bench and the tuning sweep) or starts from a supply ramp (the start-up
+       bench), and each oscillates at every corner (Benches on the
+       schematic). A bench with no LO prints no figure. The tuning bench
+       prints no range unless all three points oscillate, and the start-up
+       bench prints no settle time below 50 mV of LO. ``tests/test_benches.py``
+       runs both on ideal cells without a kick or without an LO. The tank's
+       own tuning bench applies the same rule. It starts from an asymmetric
+       initial condition, and its frequency reader fails when no oscillation
+       is found (tests/test_study.py).
    * - R3
      - At about 30 core-seconds per us of transient, a 72-run search at full
        bench length takes about 3 hours on 2 cores, far past CI's hour.
      - blocker
      - The budget is kept in core-seconds and measured. CI runs a short-form
        search, and every transient is sized by step counts.
-     - Partly carried now: Run cost and sign-off (section Run cost) records the
-       core-seconds of one tank bench run and of the whole signoff run. The
-       search budget waits for plan:step:size_ci.
+     - Partly carried now. Run cost and sign-off (section Run cost) records
+       the core-seconds of one tank bench run and of the whole signoff run,
+       and Benches on the schematic (section Run cost) those of one run of
+       each bench of the whole cell at each step. signoff's spec runs of the
+       match, tuning and start-up benches come to 438 to 705 core-seconds.
+       The search budget waits for plan:step:size_ci.
    * - R4
      - With 5.7 pF per A node, 17.8 ohm at 1572 MHz sits in series with the
        coil's 54 ohm, the tank sees 3.2 to 4.1 nH, the LO moves 10 % and the A
@@ -70,9 +82,12 @@ First review
        side), and the tank study runs with it. The start-point solver counts
        the A node's reactance in series with each coil and predicts the LO at
        VTUNE 0 and 1.2 V at every corner and lscale (Start point (eggstack
-       hand), section Tank). Its comparison with the tuning bench within 2 %
-       waits for plan:bench:tuning, and the A-node LO amplitude for
-       plan:bench:conversion.
+       hand), section Tank). The prediction lies 1.1 to 5.6 % above the
+       tuning bench, so it misses 2 % at VTUNE 0 at every corner and lscale
+       but one, and at VTUNE 1.2 V at slow (Benches on the schematic, section
+       Figures at every corner). ``tests/test_hand.py`` holds it at tt,
+       lscale 1, as a strict expected failure. The A-node LO amplitude waits
+       for plan:bench:conversion.
    * - R5
      - A 3 MHz current injected at the mixer outputs reaches the IF outputs at
        only 0.74 to 0.82 of its value, so the planned 27.3 dB ends near 24.4 to
@@ -82,8 +97,8 @@ First review
        1.6 kohm per side), budgeted with transfer, pole and commutation losses.
      - The start-point solver sizes the IF load for 2 kohm per side at tt
        (if_load_ohm in the specification file) and predicts the gain with the
-       transfer, pole and commutation losses. The prediction is 25.4 dB at tt
-       and 26.2 dB at fast, but 24.8 dB at slow, 0.2 dB short of the gain
+       transfer, pole and commutation losses. The prediction is 26.7 dB at tt
+       and 28.6 dB at fast, but 24.6 dB at slow, 0.4 dB short of the gain
        rows (Start point (eggstack hand), sections Conversion gain and Start
        point). Holding it against the conversion bench within 1 dB waits for
        plan:bench:conversion.
@@ -113,9 +128,14 @@ First review
        0.22 % (fast) by 1.2 V, so the strict rising test is a listed expected
        failure at those corners, and a second test holds the fall under 1 %.
        In the tank study the LO climbs back by up to 1.23 MHz over the last
-       steps, so the VCO gain still changes sign near the top of VTUNE. This
-       stays open (plan:check:varactor_fold), and the tuning bench of the
-       whole cell waits for plan:bench:tuning.
+       steps. The whole cell's 25-step sweep at 5 ps (``make tuning-sweep``,
+       ``doc/tuning_sweep.rst``) shows the LO climbing back by 0.08 to
+       0.18 MHz above VTUNE 1 V at tt and by 0.66 to 0.84 MHz at fast. At
+       slow its steps between VTUNE 0 and 0.3 V are irregular, with a rise of
+       117 MHz at lscale 0.9 and a peak down to 0.13 V at lscale 1.0, which
+       the three-point tuning bench does not see (Benches on the schematic,
+       section The tuning sweep). The VCO gain still changes sign, and this
+       stays open (plan:check:varactor_fold).
    * - R8
      - Signoff holds the own extracted netlist to at least half of Magic's
        wiring capacitance, and the spirals hold 0.9 to 2.6 pF of TopMetal2.
@@ -134,7 +154,14 @@ First review
      - Tuning benches run at a 5 ps maximum step; trim and record share one
        step.
      - tests/test_tank_benches.py: an LC-only deck at the tank bench's 5 ps
-       step reads within 1 MHz of 1/(2 pi sqrt(LC)).
+       step reads within 1 MHz of 1/(2 pi sqrt(LC)). The whole cell's tuning
+       bench runs at a fixed 10 ps step and takes out the trapezoidal rule's
+       warp (review D3). ``tests/test_benches.py`` requires it to read an
+       ideal 2 nH, 5.125 pF tank within 1 MHz, where the 10 ps step alone
+       reads 1.28 MHz low. Against the 5 ps sweep it reads 0.0 to 0.8 MHz
+       higher at every corner and lscale, except at slow, lscale 0.9, where
+       the sweep's highest reading falls on an irregular step (Benches on the
+       schematic, section The tuning sweep).
    * - R10
      - Six turns, 10 um wide, 260 um outside is 8.3 nH by the modified Wheeler
        formula, not 5.5 nH, and the 18 nH Lg carries 10 to 15 ohm that
@@ -157,10 +184,13 @@ First review
      - VDDS is a port of the cell and feeds only qlmv_startup.
        ``benches/op.sp`` feeds it from VDD through an ammeter and prints the
        magnitude of its current as vdds_ua, 0.16 to 0.28 nA over the corners
-       at the DC point (``signoff sim`` run of 2026-12-20 04:10 UTC, commit
-       e1f40fa). That is not the figure of the startup_residual row, which is
-       taken once the LO has settled. The start-up bench that takes it, with
-       its as_printed entry, waits for plan:bench:startup.
+       at the DC point (``make dc-point`` run of 2026-12-20 04:58 UTC, commit
+       ab18eee with changes). The startup_residual row takes residual_ua from
+       the start-up bench, the magnitude of the mean current through the VDDS
+       ammeter over the last 100 ns, once the LO has settled. It reads 0.0032
+       to 0.0072 uA at every corner (Benches on the schematic, section
+       Figures at every corner), and residual_ua is listed in as_printed in
+       ``signoff/qlmv.toml``.
 
 Second review
 -------------
@@ -198,14 +228,17 @@ that carries it.
        plan never fixes whether I leads or lags Q. A phase figure read as
        ||phase| - 90| passes both modes.
      - Holds for the plan. The QVCO is built (qlmv_core twice, XCOREI and
-       XCOREQ), and its benches are not.
-     - The cell's port table states which IF output leads for RF above LO,
-       and a scratch transient of the whole schematic showed the Q core's LO
-       leading the I core's by 89.0 to 90.5 degrees (The QLMV cell, section
-       Ports). Computing phase_error_deg from the signed phase, and a
-       start-up bench that fails on the wrong LO sequence after a real supply
-       ramp, wait for plan:check:iq_sequence, plan:bench:conversion and
-       plan:bench:startup.
+       XCOREQ), and its start-up bench checks the LO sequence. The
+       conversion bench is not built.
+     - The cell's port table states which IF output leads for RF above LO
+       (The QLMV cell, section Ports). After a supply ramp the start-up
+       bench fails when the Q core's LO does not lead the I core's by
+       90 degrees within 45, so the other mode, which reads 270 degrees,
+       fails. It reads 90.0 to 90.13 degrees at every corner (Benches on the
+       schematic, section Figures at every corner), and
+       ``tests/test_benches.py`` checks that a lagging Q core fails.
+       Computing phase_error_deg from the signed phase of the IF outputs
+       waits for plan:check:iq_sequence and plan:bench:conversion.
    * - S3
      - With the LO trimmed by interpolation and a fixed 1 us FFT, a 100 kHz
        trim error leaks the negative-frequency image into the 3 MHz bin and
@@ -278,8 +311,12 @@ The fix is what the plan now says.
        the capacitance of the A node and the tank node less the core's
        negative capacitance, and lies at 4.0 to 5.4 MHz (Start point
        (eggstack hand), sections Conversion gain and Start point). The
-       start-up bench's check for a settled oscillation at another frequency
-       waits for plan:bench:startup.
+       start-up bench fails when the 4 ns means of the IF outputs swing by
+       10 mV or more over the last 100 ns, which catches a settled
+       oscillation well below the LO, and reads 1.6 to 4.1 mV at every corner
+       (Benches on the schematic). It does not look for a second oscillation
+       at a frequency that the 4 ns windows average out, so that part of the
+       fix is not carried.
    * - D3
      - Even in short forms the specification benches exceed the schematic
        budget. Tuning at the fine step over 9 runs costs 990 to 1,340
@@ -293,9 +330,16 @@ The fix is what the plan now says.
        tuning bench may run at a coarser fixed step if its frequency is
        corrected for the trapezoidal rule's warp and the correction is checked
        against the 5 ps sweep at every corner.
-     - Not built yet. It waits for the bench issues (plan:bench:tuning,
-       plan:bench:conversion, plan:bench:twotone, plan:bench:compression,
-       plan:bench:startup, plan:bench:match).
+     - Benches on the schematic (section Run cost) records one run of each
+       bench of the whole cell at each step. The tuning bench runs at a fixed
+       10 ps step with the warp taken out, 25 to 43 core-seconds a run
+       against 55 to 76 at 5 ps, and is checked against the 5 ps sweep at
+       every corner and lscale (``doc/tuning_sweep.rst``). A start-up run
+       costs 70 to 105 and a match run about 1, so signoff's 3 match, 9
+       tuning and 3 start-up runs come to 438 to 705 core-seconds. The
+       conversion, two-tone and compression benches, and the CI allocation
+       set from all the measurements, wait for plan:bench:conversion,
+       plan:bench:twotone and plan:bench:compression.
    * - D4
      - Once 10 to 15 ohm of Lg resistance is counted in the 50 ohm, a centred
        match at Q 2 or 2.5 gives a worst S11 of -11.4 to -12.8 dB over the
@@ -306,10 +350,16 @@ The fix is what the plan now says.
        before the fault is added. spec:s11 fails if any corner fails. If none
        does, the fault is a listed miss, and the design is never narrowed to
        catch it.
-     - The solver's prediction with Ls halved is -20.0 dB at tt, -23.7 dB at
-       slow and -14.7 dB at fast, so the fault is predicted to be missed at
+     - The solver's prediction with Ls halved is -20.0 dB at tt, -23.6 dB at
+       slow and -12.6 dB at fast, so the fault is predicted to be missed at
        every corner (Start point (eggstack hand), section S11 with Ls halved).
-       The fault itself waits for plan:fault:ls_halved.
+       The fault now exists (``tests/faults/ls_halved.patch``, the [[fault]]
+       ls_halved of ``signoff/qlmv.toml``), and the match bench reads
+       -22.47 dB at tt, -21.41 dB at slow and -13.94 dB at fast with it, so
+       it is missed at every corner, as predicted (Benches on the schematic,
+       section The ls_halved fault). signoff cannot judge it while spec:s11
+       fails without the fault, and the miss stands under
+       qlmv:faults:ls_halved in ``signoff/pending``.
    * - noted
      - With the body effect, a switch with its source near 0.43 V has a
        threshold of 0.448 to 0.501 V, so its overdrive at a 0.96 V gate is
@@ -324,5 +374,5 @@ The fix is what the plan now says.
        the body effect is counted, and counts their large-signal gate
        capacitance in the tank's fixed load (Start point (eggstack hand),
        sections Switches and Tank). The design point has 145 um switches, and
-       the fixed load per tank side is 454 to 526 fF over the corners (Start
+       the fixed load per tank side is 465 to 529 fF over the corners (Start
        point (eggstack hand), section Start point).

@@ -10,48 +10,86 @@ and everything it waited for. Core-seconds do not move with other load on a
 shared machine the way wall time does. Every run appends its rows, with the
 date and commit, to ``runs/benchmark.csv``.
 
-.. list-table:: Benchmark runs of 2026-12-19 22:40 UTC (commit d70a9b8) and 22:43 UTC (commit 55568fc, the check of the extracted tank), 8 cores
+.. list-table:: Benchmark runs of 2026-12-20 05:05 UTC (commit 3b697e7 with the bench tests not yet committed) and 05:19 UTC (commit 3531af8), 8 cores
    :header-rows: 1
 
    * - Step
      - Core-seconds
      - Wall seconds
-   * - pytest (whole suite)
-     - 80.7
-     - 81.2
+   * - pytest (whole suite, 444 tests)
+     - 130.4
+     - 108.8
    * - layout of the tank
-     - 3.2
-     - 3.2
+     - 2.2
+     - 2.2
    * - own extraction of the tank
-     - 6.8
-     - 6.3
+     - 4.7
+     - 4.4
    * - peak impedance of the extracted tank against the schematic
-     - 8.6
-     - 1.7
-   * - one tank bench run (tt, lscale 1, 2.12 us at 5 ps)
-     - 43.0
-     - 43.0
-   * - ``signoff run signoff/qlmv.toml``, with its faults check
-     - 73.4
-     - 34.9
+     - 3.9
+     - 0.9
+   * - ``eggstack hand specs/l1_lowif.toml`` (two characterisation passes)
+     - 36.1
+     - 12.5
+   * - DC bench, tt
+     - 1.9
+     - 1.2
+   * - match bench, tt / slow / fast
+     - 2.0 / 2.1 / 2.0
+     - 1.3 each
+   * - tuning bench, lscale 1, tt / slow / fast
+     - 28.6 / 25.1 / 27.0
+     - 27.9 / 24.4 / 26.2
+   * - start-up bench, tt / slow / fast
+     - 63.2 / 53.2 / 66.7
+     - 62.4 / 52.5 / 65.8
+   * - ``signoff run signoff/qlmv.toml``, with its spec runs and faults
+     - 453.8
+     - 105.1
 
 The full tank study is nine bench runs, about 550 CPU seconds in the study run
 of the span table (QVCO tank, section Tank tuning span), and is not part of CI,
-nor is the study on the extracted netlist (about 7,000 CPU seconds). CI runs
-pytest, the layout, the extraction, the impedance check and signoff, about 173
-core-seconds, so about 1.5 minutes of work on a 2-core machine, with about one
-more minute to set up the Python packages and the Debian packages.
+nor is the study on the extracted netlist (about 7,000 CPU seconds) or the
+tuning sweep of the whole cell (about 2,800 CPU seconds, Benches on the
+schematic, section The tuning sweep). CI runs pytest, the layout, the
+extraction, the impedance check and signoff, about 595 core-seconds by the
+table, so about 5 minutes of work on a 2-core machine, with one to two more
+minutes to set up the Python packages and the Debian packages. The run of
+``.ci/run`` on a clean clone on 2026-12-20 (commit 5ff9044, 8 cores) took
+3 min 40 s of wall time and 9 min 21 s of user time.
 
 Sign-off
 --------
 
 ``signoff run signoff/qlmv.toml`` lists two cells. The tank passes drc, lvs and
-pex. The whole cell ``qlmv`` is listed with the files it will have, so its
-missing layout, schematic and LEF fail and stand in ``signoff/pending``, and so
-do the rows of the specification, whose benches are not built yet. The verdict
-is therefore SIGNOFF OPEN, and nothing is signed off.
+pex (``signoff run --only drc,lvs,pex,faults`` of 2026-12-20).
 
-One planted fault guards the tank. ``tests/faults/thin_gate_path.patch`` draws
-the varactor gate path as thin as the first layout did, and the faults check
-requires ``make check-extracted`` to fail on it. The five faults of the plan
-test parts that are not built yet and stand in ``signoff/pending``.
+The whole cell ``qlmv`` has no layout yet, so it is listed with
+``layout = ""`` and its schematic ``cells/qlmv.spice``. signoff then runs each row's bench on the
+schematic at every corner, and at every lscale for the LO rows, and holds the
+figures to the row as the item ROW/schematic. The row itself fails until the
+cell has a layout and an extracted netlist, so every row stands open in
+``signoff/pending`` with its figure on the schematic, and the verdict cannot
+be SIGNOFF PASS until the layout exists.
+
+signoff runs three benches of the whole cell (Benches on the schematic). The
+match bench gives s11 and the stretch row noise_figure, the tuning bench
+lo_low and lo_high, and the start-up bench startup_time and startup_residual.
+In the signoff run of 2026-12-20 04:44 UTC these five rows were met on the
+schematic at every corner, and noise_figure was missed at slow (4.59 dB
+against 4 dB). The op bench is listed too, but no row uses it, so signoff
+does not run it. The rows of the conversion, two-tone and compression benches
+fail, because those benches are not built yet.
+
+Two planted faults are run. ``tests/faults/thin_gate_path.patch`` draws the
+tank's varactor gate path as thin as the first layout did, and the faults
+check requires ``make check-extracted`` to fail on it, which it did in the
+``signoff run --only drc,lvs,pex,faults`` of 2026-12-20.
+``tests/faults/ls_halved.patch`` halves the inductance of the LNA's
+degeneration coils and requires spec:s11 to fail. The match bench keeps the
+worst S11 under -10 dB at every corner with the fault, as the start point
+predicted, so the fault is a listed miss (Design review findings, D4). signoff
+cannot judge it in any case while spec:s11 fails without the fault, and the
+miss stands under qlmv:faults:ls_halved in ``signoff/pending``. The four
+other faults of the plan test parts that are not built yet and stand in
+``signoff/pending``.

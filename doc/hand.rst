@@ -13,11 +13,15 @@ its tables as ``doc/start_point.rst`` (section Start point below). The search
 (``eggstack size``, not built yet) is to start from this point.
 
 Each rule below is what ``eggstack/hand.py`` does, in the order in which it
-does it. The sizes quoted are those of ``design/qlmv.toml`` at commit e1f40fa.
-Resistances, capacitances and coil figures that the design file holds only as
-drawn dimensions are the solver's own values, from a rerun of the solver into
-``/tmp`` on 2026-12-20 at 04:09 UTC at commit e1f40fa, which wrote the same
-design point and printed the same tables as section Start point.
+does it. The sizes quoted are those of ``design/qlmv.toml`` as the run of
+section Start point wrote it (2026-12-20 04:58 UTC, commit ab18eee). Some
+resistances, capacitances and coil figures are held in the design file only as
+drawn dimensions. Those quoted are the solver's own values from a rerun of the
+solver into ``/tmp`` on 2026-12-20 at 04:09 UTC at commit e1f40fa. The rules
+changed since then (the coupling bias and PMOS, the core width, lo_peak_v and
+the coil sheet corners) leave the LNA, the tail, the IF loads and the CMFB as
+they were at tt, and the text says where a figure of that rerun is quoted for
+a part that has changed.
 
 Device characterisation
 -----------------------
@@ -98,11 +102,16 @@ each role is that of its place in the column.
 
 The same run measures the MIM capacitance per area (a 20 by 20 um cap_cmim by
 .ac at 1 MHz), the rppd sheet resistance (20 squares at 1 V), and two
-large-signal capacitances under an LO of 0.2 V peak per side. One is a varactor
-unit of the tank at VTUNE 0 and 1.2 V, with its gate at VSS as in the tank. The
-other is a switch gate at the tank DC with its source at the LNA drain. Each is
-the fundamental current in quadrature with the drive over 40 periods, after 20
-periods of settling.
+large-signal capacitances under an LO of 0.35 V peak per side. One is a
+varactor unit of the tank at VTUNE 0 and 1.2 V, with its gate at VSS as in the
+tank. The other is a switch gate at the tank DC with its source at the LNA
+drain. Each is the fundamental current in quadrature with the drive over 40
+periods, after 20 periods of settling.
+
+The drive is half of lo_peak_v, the differential LO peak of the [hand] table,
+which is 0.70 V. It was 0.40 V at commit e1f40fa. The tuning and start-up
+benches read differential peaks of about 0.5 to 0.9 V at most corners (Benches
+on the schematic), and 0.70 V takes the capacitances nearer to that swing.
 
 The kit's device adds a fixed overlap capacitance of its own to that of its
 fingers, so a unit's capacitance per width depends on its finger count. The
@@ -153,8 +162,10 @@ switch sources on it (1 / (gm + gmb + gds) of each, at the DC point), and the
 device is gm and gmb controlled sources with gds. Ls runs from the source to the
 tail node, which is ground for the differential input. Both coils are our
 inductor2 model (Inductor model, section Formulas), with its oxide and
-substrate network and its series resistance at the corner's temperature. One
-solve gives Zin and the drain current per volt at the pin.
+substrate network and its series resistance at the corner's temperature and
+TopMetal2 sheet (Inductor model, section Sheet corners). One solve gives Zin
+and the drain current per volt at the pin. The match is sized at tt, on the
+typical sheet, and the other corners are predicted with their own sheet.
 
 The solver starts from the textbook values, Ls = Rs C / gm and
 Lg = 1 / (w^2 C) - Ls, with Lg raised by the inductance that cancels the DC
@@ -222,32 +233,66 @@ side then brings the IF load at tt to the 2 kohm per side of the [hand] table
 Cores and coupling devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each core device carries a quarter of the tail current. For each width on the
-5 um grid within the search bounds, the solver sizes the core's gate coupling
-and its coupling PMOS and computes the loop gain at the slow corner.
+Each core device carries a quarter of the tail current. Its width is the one
+that gives a gm/Id of 13.8 /V at tt (core_gm_over_id), on the 5 um grid within
+the search bounds. The parts around the core follow from that width.
 
 * The gate coupler is 5 times the core's gate capacitance, and the gate bias
   rppd puts the high-pass corner of coupler and gate at 150 MHz.
-* The coupling PMOS, with its gate at VCP (0.40 V), has an on-resistance of
-  0.3 times the core gate's reactance at the LO. Its own gate coupler is 5
-  times its gate capacitance, with 20 kohm of bias from VCP
-  (coupling_coupler_ratio and coupling_gate_bias_kohm in the [hand] table).
-* The loop gain is the slow corner's gm times the tank's least parallel
-  resistance per side, at lscale 0.9, 1 and 1.1 and at VTUNE 0 and 1.2 V,
-  times the coupler's division against the gate. The parallel resistance counts
-  the coil with the A node in series, the varactor path with its bias resistor,
-  and the core's gate path through the coupling PMOS, coupler and bias rppd.
+* The coupling PMOS has its gate at VCP, 0.25 V (coupling_bias_v). Its width
+  gives it an on-resistance of 0.17 times the core gate's reactance at the LO
+  (coupling_ratio), taken at the slow corner, where the on-resistance is
+  greatest. Its own gate coupler is 5 times its gate capacitance, with 20 kohm
+  of bias from VCP (coupling_coupler_ratio and coupling_gate_bias_kohm in the
+  [hand] table).
+* The capacitor between the two sources of a core has a reactance of a fifth
+  of 1/gm at the LO.
 
-The solver takes the least width whose loop gain reaches 1.8. Wider cores load
-the tank more through their gate paths, so the loop gain does not rise
-steadily with width, and every width is tried. Where none reaches the target,
-the best one is taken and the report says so. The capacitor between the two
-sources of a core has a reactance of a fifth of 1/gm at the LO.
+The solver then reports the small-signal loop gain at the slow corner. It is
+the slow corner's gm times the tank's least parallel resistance per side, at
+lscale 0.9, 1 and 1.1 and at VTUNE 0 and 1.2 V, times the coupler's division
+against the gate. The parallel resistance counts the coil with the A node in
+series, at the slow corner's temperature and its sheet of 14.5 mohm/sq
+(Inductor model, section Sheet corners), the varactor path with its bias
+resistor, and the core's gate path through the coupling PMOS, coupler and bias
+rppd. A loop gain below 1.2 (core_loop_gain) is noted in the report, but it
+sizes nothing.
 
 The design point has 70 um cores (14 fingers) with 0.41 pF gate couplers and
-2.16 kohm of gate bias, 34 um coupling PMOS (372 ohm on-resistance) and a 3.7 pF
-source capacitor. The loop gain at slow is 1.80 against a tank of 310 ohm per
-side.
+2.16 kohm of gate bias, 34 um coupling PMOS (7 fingers) and a 3.7 pF source
+capacitor. The loop gain at slow is 1.44 against a tank of 248 ohm per side.
+
+These rules replace those of commit e1f40fa, which took the least core width
+whose loop gain at slow reached 1.8, sized the coupling PMOS at tt with VCP at
+0.40 V and a ratio of 0.3, and read every coil on the typical sheet. Once the
+coil model had its sheet corners, the tank coil's Q at slow was 5.4 against
+8.3 at tt, and the point of commit e1f40fa stopped oscillating at slow as
+VTUNE rose. The tuning bench read differential peaks of 2.5 mV at VTUNE 1.1 V
+and 0.5 mV at 1.2 V (slow, lscale 1.0). A small-signal .ac of the I tank with
+the core active read a real part of +3.3 kohm at its zero of reactance at
+slow, where tt and fast read -1.9 and -0.76 kohm. These were scratch runs of
+2026-12-20 on the design point of commit e1f40fa with the coil corners in the
+model, and their folders are not kept.
+
+With the slow coil in the model, the old loop-gain rule asked for 200 um
+cores. Cores that wide pull the LO band down by about 10 %, and a scratch run
+at tt, lscale 1.1, read 1525 MHz at VTUNE 0, below the lo_high row. We then
+ran the tuning bench at slow (10 ps, three points, scratch runs of 2026-12-20)
+on variants of the old point. Doubling the cores' gate bias resistor or their
+gate coupler made start-up worse. A wider coupling PMOS helped, but not
+steadily. Twice the width oscillated at lscale 1.0, and three times did not.
+Lowering VCP from 0.40 to 0.25 V with the coupling PMOS at 34 um oscillated at
+every corner and at lscale 0.9 and 1.1, with a least differential peak of
+0.23 V (slow, lscale 0.9, VTUNE 1.1 V). At 0.15 V the peak at lscale 0.9 fell
+to 0.07 V. The rules above keep VCP at 0.25 V, and the ratio of 0.17 at slow
+gives back the 34 um of those runs.
+
+The loop gain is now only reported, because the solver's model did not
+predict start-up at slow. The point of commit e1f40fa reported 1.80, on the
+typical sheet, and did not oscillate at slow once the coil corner was in. The
+present point reports 1.44 and oscillates at every corner and lscale. The
+tuning and start-up benches are the judge of start-up (Benches on the
+schematic).
 
 Tank
 ~~~~
@@ -271,7 +316,10 @@ The tank stays as it is when its least margin is at least 2 % of the LO. Only
 otherwise does the solver try every varactor count within the search bounds
 with couplers of 40, 50, 60 and 70 um, take the one with the largest least
 margin, and rewrite ``design/tank.toml``. At the design point the tank did not
-move.
+move. Its least predicted margins are 61 MHz at the low end (slow, lscale 0.9)
+and 160 MHz at the high end (fast, lscale 1.1). The prediction lies 1.1 to
+5.6 % above the tuning bench, so on the schematic the high end keeps only
+66 MHz (Benches on the schematic, section Figures at every corner).
 
 CMFB, ladder and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,7 +334,7 @@ l 0.5 um in 2 fingers, and VC has 2 pF to VDD.
 
 The ladder carries the bias budget less IREF, 40 uA. Its four rppd put VCM at
 VDD less the planned 0.24 V across the loads, VBG 0.11 V above VCM and VCP at
-0.40 V, which gives 3.25, 2.75, 14.0 and 10.0 kohm from the top. Every bias
+0.25 V, which gives 3.25, 2.75, 17.75 and 6.25 kohm from the top. Every bias
 node has 2 pF to VSS.
 
 The start-up circuit has fixed sizes. The injecting PMOS and its dummy are
@@ -309,52 +357,59 @@ corner. Three losses come off it.
 * IF transfer. The core's common-gate input resistance,
   (1 + R gds) / (gm + gmb + gds), is set against the shunt of the switches
   between the two mixer outputs. The shunt is averaged over 64 phases of an LO
-  of 0.4 V differential peak, with the two switches of each path in series and
-  two paths in parallel. The transfer is the share of the IF current that
+  of 0.70 V differential peak (lo_peak_v), with the two switches of each path
+  in series and two paths in parallel. The transfer is the share of the IF current that
   passes up through the two cores.
 * IF pole. The coil is a short at the IF, so each IF output carries the
   capacitance of its A node and of its tank node. The A node holds the bypass,
   the specified 1 pF and the PMOS drain, and the tank node holds the tank
   side's fixed load and the mean of its varactor branch at VTUNE 0 and 1.2 V.
-  The solver counts this capacitance at each corner, 24.1 pF at tt, 26.2 pF
-  at slow and 22.0 pF at fast. Below the gate coupling corner the opposite
-  side's voltage reaches each core gate through the coupler and its bias
-  resistor, so the core presents a negative capacitance gm R_bias C_coupler at
-  the A node. The pole is set by R and the IF output's capacitance less that
-  negative capacitance, and the loss is its magnitude at 3 MHz. At tt 22.7 pF
-  of the 24.1 pF are at the A node, and the core takes 6.5 pF off, so the pole
-  lies at 4.5 MHz.
+  The solver counts this capacitance at each corner. Below the gate coupling
+  corner the opposite side's voltage reaches each core gate through the
+  coupler and its bias resistor, so the core presents a negative capacitance
+  gm R_bias C_coupler at the A node. The pole is set by R and the IF output's
+  capacitance less that negative capacitance, and the loss is its magnitude at
+  3 MHz. The pole lies at 4.5 MHz at tt, 4.0 MHz at slow and 5.4 MHz at fast.
+  In the solver's rerun at commit e1f40fa the capacitance at tt was 24.1 pF,
+  22.7 pF of it at the A node, and the core took 6.5 pF off. The A node, the
+  core and its coupler are the same at the present point, whose pole lies
+  where it did then.
 * Commutation, a fixed 0.3 dB from the specification file.
 
-The predicted gain is 25.4 dB at tt and 26.2 dB at fast, which meets the 25 dB
-of the gain rows, but 24.8 dB at slow, 0.2 dB short of them. The search must
-find the missing gain at slow among Lg, Cex, the IF load and the current, and
-the margin at tt is only 0.4 dB.
+The predicted gain is 26.7 dB at tt and 28.6 dB at fast, which meets the 25 dB
+of the gain rows, but 24.6 dB at slow, 0.4 dB short of them. The search must
+find the missing gain at slow among Lg, Cex, the IF load and the current.
+Against the point of commit e1f40fa the IF transfer loses less (1.4 to 2.2 dB
+against 2.3 to 3.6 dB), because the switches are now taken under the larger LO
+of lo_peak_v. Gm at slow is lower (39.3 against 45.2 mS) and at fast higher
+(69.2 against 61.7 mS), because the LNA coils take their corner's sheet.
 
 The solver also predicts the least real part of each IF side's impedance. It
 takes the corner's load per side and IF output capacitance, as in the gain, and
 the core's current through the gate coupling of the opposite side, at 10 points
 per decade from 1 kHz to 25.1 MHz and at 30 MHz. The least value lies at
-30 MHz at every corner, 16 ohm at slow to 36 ohm at fast.
+30 MHz at every corner, 15 ohm at slow to 36 ohm at fast.
 
 S11 with Ls halved
 ~~~~~~~~~~~~~~~~~~
 
 At each corner the solver rebuilds the input half with the corner's device,
-its MIM and rppd spread and the coil resistance at the corner's temperature,
-and reads the worst S11 over 1565 to 1585 MHz against 50 ohm per half. It then
+its MIM and rppd spread and the coil resistance at the corner's temperature
+and sheet, and reads the worst S11 over 1565 to 1585 MHz against 50 ohm per half. It then
 halves the model inductance of Ls, keeping its resistance, and reads the
 worst S11 again. The fault is caught at a corner only where that figure is
 above the -10 dB of the s11 row.
 
-With Ls halved the predicted worst S11 is -20.0 dB at tt, -23.7 dB at slow and
--14.7 dB at fast, so the fault is predicted to be missed at every corner.
+With Ls halved the predicted worst S11 is -20.0 dB at tt, -23.6 dB at slow and
+-12.6 dB at fast, so the fault is predicted to be missed at every corner.
 Nearly half of the 50 ohm comes from the coils' resistance (22.8 ohm in Lg and
-1.8 ohm in Ls), which halving Ls leaves in place. At slow the halved figure is
-even better than the nominal -20.2 dB, because the nominal match there sits
-high in Re Zin and low in w0, and a smaller Ls moves both toward the centre.
-The Ls-halved fault is therefore a listed miss (Design review findings, D4),
-and the fault itself waits for plan:fault:ls_halved.
+1.8 ohm in Ls at tt), which halving Ls leaves in place. At slow the halved
+figure is even better than the nominal -17.0 dB, because the nominal match
+there sits high in Re Zin and low in w0, and a smaller Ls moves both toward the
+centre. The Ls-halved fault is therefore a listed miss (Design review
+findings, D4). The fault is planted as ls_halved, and the match bench misses
+it at every corner, as predicted (Benches on the schematic, section The
+ls_halved fault).
 
 .. include:: start_point.rst
 
@@ -370,10 +425,14 @@ three corners, with::
 
    PDK_ROOT=/opt/pdk build/venv/bin/python -c "from eggstack import qlmv, spice; [print(c, qlmv.run_bench('benches/lna_input.sp', spice.corner(c), '/tmp/refresh_lna_'+c, expect=['f0_mhz','re_zin_ohm']).figures) for c in ('tt','slow','fast')]"
 
-The predicted columns are those of the input match table of section Start
-point.
+The predicted columns are those of the start point of the same commit. At tt
+they are also those of section Start point today. At slow and fast both the
+prediction and the .ac run were made before the coil model had its sheet
+corners, so those two rows compare the two on the typical sheet. They have not
+been repeated with the corner sheets, under which the start point now predicts
+1560 MHz and 64.6 ohm at slow and 1595 MHz and 44.1 ohm at fast.
 
-.. list-table:: Input match, predicted against ngspice .ac
+.. list-table:: Input match, predicted against ngspice .ac (commit e1f40fa)
    :header-rows: 1
 
    * - Corner
@@ -398,7 +457,10 @@ point.
      - 51.78
 
 The prediction is within 0.3 % in w0 and 4 to 5 % low in Re Zin at every
-corner. We have not traced the difference in Re Zin. ``tests/test_hand.py``
-holds w0 within 5 % and Re Zin within 20 % of the .ac run at tt, and checks
-that a prediction with Cex doubled or with Lg and Ls swapped fails that
-comparison.
+corner of that run. We have not traced the difference in Re Zin.
+``tests/test_hand.py`` holds w0 within 5 % and Re Zin within 20 % of the .ac
+run at tt, and checks that a prediction with Cex doubled or with Lg and Ls
+swapped fails that comparison. On the present model, with the corner sheets,
+the start point's worst S11 lies within 2.1 dB of the match bench at every
+corner, and its LO lies 1.1 to 5.6 % above the tuning bench (Benches on the
+schematic, section Figures at every corner).

@@ -38,10 +38,6 @@ class Point:
     notes: list = field(default_factory=list)
 
 
-def fingers_for(width_um, finger_um=FINGER_UM):
-    return max(1, round(width_um / finger_um))
-
-
 def square_side_um(capacitance, per_um2, most=75.0):
     """Side and count of square cap_cmim units holding capacitance."""
     count = 1
