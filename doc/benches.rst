@@ -374,7 +374,7 @@ The ls_halved fault
 
 ``tests/faults/ls_halved.patch`` gives both degeneration coils Ls half their
 inductance and keeps their resistance, and its [[fault]] in
-``signoff/qlmv.toml`` requires spec:s11 to fail. The match bench on a patched
+``signoff/qlmv.toml`` requires the schematic item spec:s11/schematic to fail. The match bench on a patched
 copy (a scratch run of 2026-12-20, folder not kept) reads the figures below,
 beside the start point's prediction.
 
@@ -404,8 +404,9 @@ S11 with Ls halved). Nearly half of the 50 ohm per side comes from the coils'
 resistance, which halving Ls leaves in place, and at slow the smaller Ls even
 moves the match toward the centre of the band. Such a fault is a listed
 miss, and the design is never narrowed to catch it (Design review findings,
-D4). signoff cannot judge the fault in any case, because spec:s11 fails
-without it too while the cell has no layout. The miss stands under
+D4). The ``signoff run --only faults`` of 2026-12-20 at commit cdcd9c7
+reports the same: no item of spec:s11/schematic went from pass to fail. The
+miss stands under
 qlmv:faults:ls_halved in ``signoff/pending``.
 
 Run cost

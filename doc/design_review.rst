@@ -357,9 +357,9 @@ The fix is what the plan now says.
        ls_halved of ``signoff/qlmv.toml``), and the match bench reads
        -22.47 dB at tt, -21.41 dB at slow and -13.94 dB at fast with it, so
        it is missed at every corner, as predicted (Benches on the schematic,
-       section The ls_halved fault). signoff cannot judge it while spec:s11
-       fails without the fault, and the miss stands under
-       qlmv:faults:ls_halved in ``signoff/pending``.
+       section The ls_halved fault). signoff's faults check finds no item of
+       spec:s11/schematic that goes from pass to fail, and the miss stands
+       under qlmv:faults:ls_halved in ``signoff/pending``.
    * - noted
      - With the body effect, a switch with its source near 0.43 V has a
        threshold of 0.448 to 0.501 V, so its overdrive at a 0.96 V gate is

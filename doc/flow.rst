@@ -86,10 +86,9 @@ tank's varactor gate path as thin as the first layout did, and the faults
 check requires ``make check-extracted`` to fail on it, which it did in the
 ``signoff run --only drc,lvs,pex,faults`` of 2026-12-20.
 ``tests/faults/ls_halved.patch`` halves the inductance of the LNA's
-degeneration coils and requires spec:s11 to fail. The match bench keeps the
-worst S11 under -10 dB at every corner with the fault, as the start point
-predicted, so the fault is a listed miss (Design review findings, D4). signoff
-cannot judge it in any case while spec:s11 fails without the fault, and the
-miss stands under qlmv:faults:ls_halved in ``signoff/pending``. The four
+degeneration coils and requires spec:s11/schematic to fail. The match bench
+keeps the worst S11 under -10 dB at every corner with the fault, as the start
+point predicted, so the fault is a listed miss (Design review findings, D4),
+and it stands under qlmv:faults:ls_halved in ``signoff/pending``. The four
 other faults of the plan test parts that are not built yet and stand in
 ``signoff/pending``.
