@@ -47,8 +47,9 @@ date and commit, to ``runs/benchmark.csv``.
      - 453.8
      - 105.1
 
-The full tank study is nine bench runs, about 550 CPU seconds in the study run
-of the span table (QVCO tank, section Tank tuning span), and is not part of CI,
+The full tank study is nine bench runs, 384 CPU seconds in the study run of
+2026-12-20 that wrote the span table (QVCO tank, section Tank tuning span), and
+is not part of CI,
 nor is the study on the extracted netlist (about 7,000 CPU seconds) or the
 tuning sweep of the whole cell (about 2,800 CPU seconds, Benches on the
 schematic, section The tuning sweep). CI runs pytest, the layout, the

@@ -332,25 +332,30 @@ An 80 ns step leaves the bias of the varactor gates not quite settled in the
 steep part of the curve. On an earlier design point at tt, a 200 ns step moved
 the middle steps by up to 1.35 MHz and the first and last steps by less than
 0.1 MHz, so the span figures do not depend on it. One run cost 43 CPU seconds
-on its own in the benchmark run (Run cost and sign-off, section Run cost), and 51 to 67 with all nine runs of the study
-sharing the cores.
+on its own in the benchmark run of 2026-12-19 (commit d70a9b8), and 40 to 46 with all nine runs of the study
+sharing the cores in the study run of 2026-12-20 (commit 63b363e).
 
 Sizing
 ~~~~~~
 
 The span table below comes from ``python3 -m eggstack.study``. On the schematic
-the tank covers 1525.25 to 1619.59 MHz at every corner and lscale, with 86 MHz
-to spare at the low end (fast, lscale 0.9) and 131 MHz at the high end (fast,
-lscale 1.1).
+the tank covers 1525.25 to 1619.59 MHz at every corner and lscale, with 85 MHz
+to spare at the low end (fast, lscale 0.9) and 110 MHz at the high end (fast,
+lscale 1.1), in the study run of 2026-12-20 at commit 63b363e, where the coil
+takes the TopMetal2 sheet of each corner (Inductor model, section Sheet
+corners). With the typical sheet at every corner, the run of 2026-12-19 at
+commit 03726bc read 86 and 131 MHz.
 
 The coil was enlarged from d 170 um to d 220 um for start-up margin, not for
 span. At 0.53 mA per side the testbench pair gives about -2.5 mS of
 differential conductance at the slow corner (an .ac run of the pair alone at
 1.55 GHz). With the 170 um coil and six varactor units, the tank's differential
 peak impedance at VTUNE 1.2 V fell to 436 ohm at the slow corner and lscale
-0.9, and the bench stopped oscillating there. The least differential LO peak
-over the nine runs is now 0.30 to 0.54 V, at VTUNE 1.2 V, so the 0.6 V of the
-plan holds only near the top of the band.
+0.9, and the bench stopped oscillating there. With the 220 um coil the least
+differential LO peak over the nine runs was 0.30 to 0.54 V, at VTUNE 1.2 V, with
+the typical sheet (run of commit 03726bc), and is 0.19 to 0.67 V with the
+sheet corners (run of commit 63b363e, least at slow, lscale 0.9), so the 0.6 V
+of the plan holds only near the top of the band.
 
 The varactor was then lengthened from l 0.5 um to 1 um at the same gate area.
 The greatest capacitance stays, and the least falls by about 85 fF (table
@@ -413,7 +418,8 @@ The tuning study on the extracted netlist (table below) covers the band at
 every corner and lscale, with 53 MHz to spare at the high end (fast, lscale 1.1)
 and 113 MHz at the low end (fast, lscale 0.9). The wiring lowers the whole span
 by 1.5 to 5 %, most at the top, where the fixed capacitance weighs most. The
-least LO peak falls from 0.30 V to 0.25 V (slow, lscale 0.9), so the core's
+least LO peak falls from 0.30 V to 0.25 V (slow, lscale 0.9; both runs with the
+typical sheet at every corner, before the coil took its sheet corners), so the core's
 start-up margin at the bottom of the band is the figure to watch when the real
 core replaces the testbench pair.
 
