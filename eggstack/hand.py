@@ -442,6 +442,17 @@ def width_for(function, target, bounds, rising=True):
     return bisect(function, low, high, target, rising)
 
 
+def width_at_gm_over_id(spec, sweep, current, key, bound):
+    """Width at which a device carrying current reaches the gm/Id of [hand] key, within [bounds] bound."""
+    def gm_over_id(width):
+        return sweep.at_current(current, width)["gm"] / current
+    width = width_for(gm_over_id, spec.hand[key], spec.bounds[bound])
+    if width is None:
+        raise EggstackError(spec.path, f"[hand] {key} {spec.hand[key]} is out of reach within [bounds] {bound} "
+                                       f"{spec.bounds[bound]}")
+    return width
+
+
 def snap(value, grid=0.01):
     return round(round(value / grid) * grid, 6)
 
@@ -465,12 +476,7 @@ def solve(spec, chars, tank):
     sizes["rppd_typical"] = tt.rppd_ohm_per_square
 
     # LNA width for its gm/Id at the typical corner
-    def gm_over_id(width):
-        return tt.sweeps["lna"].at_current(sizes["lna_current"], width)["gm"] / sizes["lna_current"]
-    width = width_for(gm_over_id, hand["lna_gm_over_id"], spec.bounds["lna_w_um"])
-    if width is None:
-        raise EggstackError(spec.path, f"[hand] lna_gm_over_id {hand['lna_gm_over_id']} is out of reach "
-                                       f"within [bounds] lna_w_um {spec.bounds['lna_w_um']}")
+    width = width_at_gm_over_id(spec, tt.sweeps["lna"], sizes["lna_current"], "lna_gm_over_id", "lna_w_um")
     finger = max(snap(width / lna_fingers), 0.3)
     sizes["finger_um"] = finger
     sizes["lna_fingers"] = lna_fingers
@@ -558,12 +564,7 @@ def solve(spec, chars, tank):
         return gm * resistance * attenuation, resistance
 
     # core width for its gm/Id at the typical corner; the loop gain at slow is reported against its floor
-    def core_gm_over_id(width):
-        return tt.sweeps["core"].at_current(sizes["core_current"], width)["gm"] / sizes["core_current"]
-    width = width_for(core_gm_over_id, hand["core_gm_over_id"], spec.bounds["core_w_um"])
-    if width is None:
-        raise EggstackError(spec.path, f"[hand] core_gm_over_id {hand['core_gm_over_id']} is out of reach "
-                                       f"within [bounds] core_w_um {spec.bounds['core_w_um']}")
+    width = width_at_gm_over_id(spec, tt.sweeps["core"], sizes["core_current"], "core_gm_over_id", "core_w_um")
     loop_gain, resistance = size_core(FINGER_UM * max(1, round(width / FINGER_UM)))
     if loop_gain < hand["core_loop_gain"]:
         point.notes.append(f"the core's small-signal loop gain at slow is {loop_gain:.2f}, below "
