@@ -59,7 +59,7 @@ check-extracted: extract | $(PYTHON)
 study: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.study
 
-# the 25-step sweep at 5 ps against the tuning bench, every corner and lscale; about 3,700 CPU seconds
+# the 25-step sweep at 5 ps against the tuning bench, every corner and lscale; about 3,100 CPU seconds
 tuning-sweep: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.sweep
 

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from eggstack import hand, qlmv, spice
+from eggstack import hand, qlmv, spice, study
 from eggstack.design import load_tank
 from eggstack.fileio import fragment_main
 from eggstack.spec import load_spec
@@ -117,7 +117,7 @@ def make():
     spec = load_spec(SPEC)
     corners = spice.corners(spec.limits_path)
     point = predict(spec, corners)
-    return fragment(spec, point, simulate(corners), hand.run_name())
+    return fragment(spec, point, simulate(corners), study.run_name())
 
 
 def main(argv=None):

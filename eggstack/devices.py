@@ -182,7 +182,6 @@ def deck(corner, role_list, lo_hz, lo_peak_v, tank_v, lna_drain_v, core_source_v
         lines += sweep_lines(role, index)
     lines += [
         "op",
-        "let cmim = 0",
         "let rppd = 1/abs(i(vrp))",
         'echo "rppd_ohm_20_squares = $&rppd"',
         "ac lin 1 1e6 1e6",

@@ -76,9 +76,6 @@ def relative(path):
         return path
 
 
-compose = spice.compose
-
-
 def tank_cell(design=DESIGN, cell=CELL):
     """The tank netlist, refused when it no longer matches the design file."""
     cell = Path(cell)
@@ -234,20 +231,20 @@ def reversal(frequencies):
 
 def run_cv(corner, folder):
     cell = tank_cell()
-    deck = compose(BENCHES / "varactor_cv.sp", corner, cells=[varactor_branch(cell)], include=())
+    deck = spice.compose(BENCHES / "varactor_cv.sp", corner, cells=[varactor_branch(cell)], include=())
     result = spice.run(deck, folder, "varactor_cv")
     return cv_curve(result.log, f"{folder / 'varactor_cv.sp'} (log {folder / 'varactor_cv.log'})")
 
 
 def run_lc(folder):
-    deck = compose(BENCHES / "lc_step.sp", spice.corner("tt"), include=())
+    deck = spice.compose(BENCHES / "lc_step.sp", spice.corner("tt"), include=())
     result = spice.run(deck, folder, "lc_step", expect=["f_exact_mhz", "f_mhz_0"])
     return result.figures["f_mhz_0"], result.figures["f_exact_mhz"]
 
 
 def run_tuning(corner, lscale, folder, cell=None):
     cell = tank_cell() if cell is None else cell
-    deck = compose(BENCHES / "tank_tuning.sp", corner, params={"lscale": lscale}, cells=[cell])
+    deck = spice.compose(BENCHES / "tank_tuning.sp", corner, params={"lscale": lscale}, cells=[cell])
     result = spice.run(deck, folder, "tuning", expect=["a_peak_first_mv", "a_peak_last_mv"])
     tuning = tuning_result(result.log, f"{folder / 'tuning.sp'} (log {folder / 'tuning.log'})")
     a_peak = (result.figures["a_peak_first_mv"], result.figures["a_peak_last_mv"])
@@ -258,7 +255,7 @@ def run_coil(folder, design=DESIGN):
     coil = load_tank(design).coil
     params = {"coil_w": f"{coil.w_um:g}u", "coil_s": f"{coil.s_um:g}u", "coil_d": f"{coil.d_um:g}u",
               "coil_turns": coil.turns, "lscale": 1}
-    deck = compose(BENCHES / "coil_q.sp", spice.corner("tt"), params=params)
+    deck = spice.compose(BENCHES / "coil_q.sp", spice.corner("tt"), params=params)
     result = spice.run(deck, folder, "coil_q", expect=["coil_q", "coil_l_nh", "coil_r_ohm"])
     return result.figures
 
@@ -298,7 +295,7 @@ class Impedance:
 
 def run_impedance(corner, vtune, cell, folder):
     """Peak differential impedance (ohm) and its frequency (MHz) of one tank netlist."""
-    deck = compose(BENCHES / "tank_impedance.sp", corner, params={"vtune": vtune, "lscale": 1}, cells=[cell])
+    deck = spice.compose(BENCHES / "tank_impedance.sp", corner, params={"vtune": vtune, "lscale": 1}, cells=[cell])
     result = spice.run(deck, folder, "impedance", expect=["zmax_ohm", "fres_mhz"])
     ohms, mhz = result.figures["zmax_ohm"], result.figures["fres_mhz"]
     if not (ohms > 0 and SWEEP_MHZ[0] < mhz < SWEEP_MHZ[1]):

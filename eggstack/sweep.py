@@ -84,7 +84,7 @@ def fragment(rows, run):
 
 def make():
     spec = load_spec(SPEC)
-    return fragment(run_all(spice.corners(spec.limits_path), spec.lscales), hand.run_name())
+    return fragment(run_all(spice.corners(spec.limits_path), spec.lscales), study.run_name())
 
 
 def main(argv=None):

@@ -167,7 +167,7 @@ def test_missing_cell_fails():
 
 
 def test_compose_inlines_the_shared_measurement():
-    deck = study.compose(study.BENCHES / "tank_tuning.sp", study.spice.corner("slow"), params={"lscale": 0.9},
+    deck = spice.compose(study.BENCHES / "tank_tuning.sp", study.spice.corner("slow"), params={"lscale": 0.9},
                          cells=["* cell"])
     lines = deck.splitlines()
     assert lines[0].startswith("Tank tuning")
@@ -179,7 +179,7 @@ def test_compose_refuses_a_deck_without_title(tmp_path):
     bench = tmp_path / "untitled.sp"
     bench.write_text(".param a=1\n.end\n")
     with pytest.raises(EggstackError, match="untitled.sp: the first line must be the deck's title"):
-        study.compose(bench, study.spice.corner("tt"))
+        spice.compose(bench, study.spice.corner("tt"))
 
 
 def test_tuning_rows_follow_the_limits_file():

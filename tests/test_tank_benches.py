@@ -91,7 +91,7 @@ def test_amplitude_limit_of_the_deck_matches_the_study():
 
 def test_short_tuning_bench_oscillates_at_tt():
     folder = short_bench("tuning_short", [(TIMING, ".param tfirst=60n tstep=40n tmeas=16n trise=1n nsteps=3")])
-    deck = study.compose(folder / "tank_tuning.sp", spice.corner("tt"), params={"lscale": 1.0},
+    deck = spice.compose(folder / "tank_tuning.sp", spice.corner("tt"), params={"lscale": 1.0},
                          cells=[study.tank_cell()])
     result = spice.run(deck, folder / "run", "tuning")
     tuning = study.tuning_result(result.log, folder, steps=3)
@@ -103,7 +103,7 @@ def test_short_tuning_bench_oscillates_at_tt():
 def test_tuning_bench_without_tail_current_fails():
     folder = short_bench("tuning_dead", [(TIMING, ".param tfirst=40n tstep=40n tmeas=16n trise=1n nsteps=1"),
                                          ("ITAIL S 0 1.06m", "ITAIL S 0 0")])
-    deck = study.compose(folder / "tank_tuning.sp", spice.corner("tt"), params={"lscale": 1.0},
+    deck = spice.compose(folder / "tank_tuning.sp", spice.corner("tt"), params={"lscale": 1.0},
                          cells=[study.tank_cell()])
     result = spice.run(deck, folder / "run", "tuning")
     assert "f_mhz_0" not in result.figures
