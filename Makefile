@@ -74,10 +74,12 @@ benchmark: netlist layout extract | $(PYTHON)
 	$(PYTHON) -m eggstack.benchmark
 
 pytest: | $(PYTHON)
-	$(PYTHON) -m pytest -rxX
+	$(PYTHON) -m pytest -rxX -m "not after_signoff"
 
+# the checks on signoff's figures run after signoff run, which leaves them in build/signoff/qlmv/spec
 test: pytest netlist layout extract check-extracted
 	signoff run signoff/qlmv.toml
+	$(PYTHON) -m pytest -rxX -m after_signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -24,7 +24,7 @@ FIELDS = ["date", "commit", "cores", "step", "core_seconds", "wall_seconds"]
 
 def steps(python):
     return [
-        ("pytest", [python, "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
+        ("pytest", [python, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m", "not after_signoff"]),
         ("layout", [python, "-m", "eggstack.cli", "layout", "tank"]),
         ("extract", [python, "-m", "eggstack.extract", "tank"]),
         ("check-extracted", [python, "-m", "eggstack.study", "--impedance"]),
@@ -36,6 +36,10 @@ def steps(python):
         (f"{bench} bench, {corner}", ["signoff", "sim", "signoff/qlmv.toml", bench, "--schematic", "--corner", corner]
          + (["--at", "lscale=1.0"] if bench == "tuning" else []))
         for bench in ("match", "tuning", "startup") for corner in ("tt", "slow", "fast")
+    ] + [
+        (f"{bench} bench, {corner}", ["signoff", "sim", "signoff/qlmv.toml", bench, "--schematic", "--corner", corner,
+                                      "--samples", "0"])
+        for bench in ("conversion", "twotone", "compression") for corner in ("tt", "slow", "fast")
     ] + [
         ("signoff run", ["signoff", "run", "signoff/qlmv.toml"]),
     ]

@@ -207,9 +207,12 @@ def lo_drift(windows, target_hz, trim_tolerance_hz, *, source, drift_tolerance_h
 
     The LO fails when its window frequencies spread by more than
     drift_tolerance_hz, or when their mean lies more than trim_tolerance_hz
-    from target_hz.
+    from target_hz. A trim tolerance of None leaves the mean unjudged.
     """
-    for name, value in (("trim tolerance", trim_tolerance_hz), ("drift tolerance", drift_tolerance_hz)):
+    tolerances = [("drift tolerance", drift_tolerance_hz)]
+    if trim_tolerance_hz is not None:
+        tolerances.append(("trim tolerance", trim_tolerance_hz))
+    for name, value in tolerances:
         if not (math.isfinite(value) and value > 0):
             raise EggstackError(source, f"the {name} {value!r} Hz is not a positive frequency")
     if len(windows) < 2:
@@ -229,7 +232,7 @@ def lo_drift(windows, target_hz, trim_tolerance_hz, *, source, drift_tolerance_h
 
     mean = float(np.mean(frequencies))
     error = mean - target_hz
-    if abs(error) > trim_tolerance_hz:
+    if trim_tolerance_hz is not None and abs(error) > trim_tolerance_hz:
         raise EggstackError(source, f"the LO is trimmed to {mean / 1e6:.6f} MHz, {error / 1e3:+.3f} kHz from "
                                     f"{target_hz / 1e6:.6f} MHz, more than {trim_tolerance_hz / 1e3:g} kHz")
     return Lo(mean_hz=mean, drift_hz=drift)

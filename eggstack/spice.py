@@ -175,7 +175,8 @@ def run(deck, folder, name="run", expect=(), timeout=1800):
 def compose(bench, corner, params=None, cells=(), include=(INDUCTOR_MODEL,)):
     """Deck text: the bench's title line, the model header, the cells, then the rest of the bench.
 
-    An .include of a file beside the bench is copied in, because the run folder is elsewhere.
+    An .include of a file beside the bench is copied in, because the run folder is elsewhere, and
+    $ROOT names the project's root, as it does in signoff's runs.
     """
     bench = Path(bench)
     try:
@@ -187,7 +188,7 @@ def compose(bench, corner, params=None, cells=(), include=(INDUCTOR_MODEL,)):
         raise EggstackError(bench, "the first line must be the deck's title")
 
     lines = []
-    for line in body.splitlines():
+    for line in body.replace("$ROOT", str(ROOT)).splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and (bench.parent / words[1]).is_file():
             lines.append((bench.parent / words[1]).read_text().rstrip("\n"))

@@ -83,3 +83,11 @@ def test_run_failed_simulation_names_deck(tmp_path):
     broken = DIVIDER.replace("R2 out 0 3k", "X2 out 0 nosuchcell")
     with pytest.raises(EggstackError, match=r"broken\.sp: ngspice failed"):
         spice.run(broken, tmp_path / "broken", name="broken", expect=["vout"])
+
+
+def test_compose_names_the_project_root(tmp_path):
+    bench = tmp_path / "lo.sp"
+    bench.write_text("LO bench\n.include $ROOT/benches/lo_bench.inc\n.end\n")
+    deck = spice.compose(bench, spice.corner("tt"))
+    assert (ROOT / "benches" / "lo_bench.inc").read_text().rstrip("\n") in deck
+    assert "$ROOT" not in deck

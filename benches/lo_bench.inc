@@ -1,0 +1,33 @@
+* Circuit and trim settings shared by the conversion, twotone and compression
+* benches; each bench adds its RF source, its record and tstop.
+
+VDD VDD 0 {vdd}
+VSU VDD VDDS 0
+IREF VDD IREF 20u
+VTUNE VTUNE 0 {vstart}
+
+* specified IF load: 1 pF per side, 20 kohm across
+CIP IFIP 0 1p
+CIN IFIN 0 1p
+CQP IFQP 0 1p
+CQN IFQN 0 1p
+RIL IFIP IFIN 20k
+RQL IFQP IFQN 20k
+
+.ic v(x1.sucap)=0
+
+.param flo=1572.42e6 h=20p vstart=0.365 kvco=-1100e6 vmin=0 vmax=1.2 vjump=0.2
+.param tfirst=160n twait=60n tmeas=60n fsettle=100e3 ftrim=100e3 tcap=2.5u
+.csparam flo={flo}
+.csparam h={h}
+.csparam vstart={vstart}
+.csparam kvco={kvco}
+.csparam vmin={vmin}
+.csparam vmax={vmax}
+.csparam vjump={vjump}
+.csparam tfirst={tfirst}
+.csparam twait={twait}
+.csparam tmeas={tmeas}
+.csparam fsettle={fsettle}
+.csparam ftrim={ftrim}
+.csparam tcap={tcap}

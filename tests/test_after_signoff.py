@@ -1,0 +1,120 @@
+"""Checks on the figures that the last signoff run left in build/signoff/qlmv/spec/values.csv.
+
+make test runs these after signoff run; make pytest leaves them out.
+"""
+
+import csv
+import re
+
+import pytest
+
+from eggstack import lobench
+from eggstack.errors import EggstackError
+
+from conftest import ROOT
+
+pytestmark = pytest.mark.after_signoff
+
+VALUES = ROOT / "build" / "signoff" / "qlmv" / "spec" / "values.csv"
+START_POINT = ROOT / "doc" / "start_point.rst"
+CORNERS = ("tt", "slow", "fast")
+
+# rows that the conversion, twotone and compression benches print
+LO_BENCH_ROWS = ("supply_current", "gain_i", "gain_q", "iip3_i", "iip3_q", "phase_error", "p1db")
+
+# hand prediction against the conversion bench
+GAIN_TOLERANCE_DB = 1.0
+
+
+def read_values(path=VALUES):
+    """{(row, where): value} from signoff's values table; a missing or garbled table fails."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise EggstackError(path, f"cannot be read ({error.strerror}); run signoff run first") from None
+    values = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            values[(row["row"], row["where"])] = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise EggstackError(path, f"line {number} is not a row, a place and a number: {row}") from None
+    return values
+
+
+def predicted_gains(path=START_POINT):
+    """The start point's predicted conversion gain per corner, from its generated table."""
+    text = path.read_text()
+    start = text.index("Conversion gain per channel (dB)")
+    gains = {}
+    for line in text[start:].splitlines()[1:]:
+        fields = line.split()
+        if fields and fields[0] in CORNERS:
+            gains[fields[0]] = float(fields[-1])
+        if len(gains) == len(CORNERS):
+            break
+    if set(gains) != set(CORNERS):
+        raise EggstackError(path, f"the gain table holds corners {sorted(gains)}, not {list(CORNERS)}")
+    return gains
+
+
+@pytest.fixture(scope="module")
+def values():
+    return read_values()
+
+
+def test_every_lo_bench_row_has_a_figure_at_every_corner(values):
+    missing = [f"{row} at {corner}" for row in LO_BENCH_ROWS for corner in CORNERS if (row, corner) not in values]
+    assert not missing, f"no figure in {VALUES}: {', '.join(missing)}"
+
+
+def test_phase_error_has_a_figure_in_every_mismatch_sample(values):
+    samples = [where for row, where in values if row == "phase_error_mismatch"]
+    assert len(samples) == 10, f"phase_error_mismatch has {len(samples)} figures: {samples}"
+    figures = [values[("phase_error_mismatch", where)] for where in samples]
+    assert len(set(figures)) == len(figures), f"mismatch samples read alike, so no seed reached them: {figures}"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the two-tone IIP3 lies far below P1dB + 9.64 dB, because the IM3 products of this cell "
+                          "come mostly from the LO's frequency modulation at the 1 MHz tone spacing, which a "
+                          "single tone does not cause (Benches on the schematic, section IIP3 against compression)")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_iip3_lies_near_p1db_plus_9_64_db(values, corner):
+    try:
+        lobench.iip3_proof(values[("iip3_i", corner)], values[("p1db", corner)], source=VALUES)
+    except EggstackError as error:
+        raise AssertionError(str(error)) from None
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the conversion bench reads 10 to 12 dB below the start point's prediction, because the "
+                          "LNA's transconductance and the commutation of its RF current into the IF coils fall "
+                          "short of the hand model (eggstack design notes, section Conversion gain against the "
+                          "start point)")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_conversion_gain_agrees_with_the_start_point(values, corner):
+    predicted = predicted_gains()[corner]
+    for row in ("gain_i", "gain_q"):
+        assert values[(row, corner)] == pytest.approx(predicted, abs=GAIN_TOLERANCE_DB), \
+            f"{row} at {corner}: bench {values[(row, corner)]:.2f} dB, start point {predicted:.1f} dB"
+
+
+# the readers themselves
+def test_values_table_missing_fails(tmp_path):
+    with pytest.raises(EggstackError, match="cannot be read"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_values_table_garbled_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain_i,tt,n/a,dB,schematic\n")
+    with pytest.raises(EggstackError, match=re.escape(f"{path}: line 2")):
+        read_values(path)
+
+
+def test_start_point_without_a_corner_fails(tmp_path):
+    path = tmp_path / "start_point.rst"
+    path.write_text(".. rubric:: Conversion gain per channel (dB)\n\ntt  30.5  -1.9  -1.6  4.5  -0.3  26.7\n")
+    with pytest.raises(EggstackError, match="not \\['tt', 'slow', 'fast'\\]"):
+        predicted_gains(path)
