@@ -19,23 +19,21 @@ from eggstack.spice import FIGURE
 
 # LO trim, judged on the free-running LO over the deck's last trim window
 # before the RF comes on. Within 200 kHz of its target the IF lies within 7 %
-# of 3 MHz. The LO carries frequency modulation of its own (about 0.2 MHz rms
-# near 20 MHz at fast), which a 60 ns window averages to about 0.1 MHz.
+# of 3 MHz.
 TRIM_TOLERANCE_HZ = 200e3
 
 # LO drift within a record
-# The drift is the difference between the LO of the record's two halves. The
-# RF pulls the LO and the IF frequency-modulates it, so shorter windows would
-# read that modulation as drift. A drift is common to I and Q, so it moves
-# neither the phase error nor a gain ratio, and 300 kHz over a conversion
-# record shifts the IF tone's phase by at most 4 degrees, which takes under
-# 0.03 dB off its fitted amplitude. Two tones modulate the LO at their 1 MHz
-# spacing, which the halves of a 1 us record cannot average out (0.77 MHz
-# between them at tt), so the two-tone record allows 1.5 MHz; its IM3 products
-# then include the sidebands of that modulation, as a spectrum would. The
-# trimmed LO itself is judged before the RF comes on.
+# The drift is the difference between the LO of the record's two halves. A
+# drift is common to I and Q, so it moves neither the phase error nor a gain
+# ratio, and 300 kHz over a conversion record shifts the IF tone's phase by at
+# most 4 degrees, which takes under 0.03 dB off its fitted amplitude. The RF
+# pulls the LO a little further at each power step of the compression bench,
+# so there each step is judged and fitted on its own. An IM3 product 40 dB
+# below its tone is more sensitive: an LO that steps by 2 kHz halfway through
+# the record moves it by 0.45 dB, and by 10 kHz by 2.1 dB. The two-tone record
+# therefore allows 100 kHz and prints its drift beside the IIP3 figures.
 CONVERSION_DRIFT_HZ = 300e3
-TWOTONE_DRIFT_HZ = 1.5e6
+TWOTONE_DRIFT_HZ = 100e3
 COMPRESSION_DRIFT_HZ = 300e3
 
 RECORD_VECTORS = ("lo", "loq", "ifi", "ifq", "rf", "ifip", "ifin", "ifqp", "ifqn")

@@ -1,8 +1,23 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+from eggstack.errors import EggstackError  # noqa: E402
+
+
+def fails(call, path, *words):
+    """Run call, which must raise an EggstackError naming path and holding every one of words."""
+    with pytest.raises(EggstackError) as caught:
+        call()
+    message = str(caught.value)
+    assert message.startswith(f"{path}: "), message
+    for word in words:
+        assert word in message, message
+    return message
 
 
 def with_values(tmp_path, changes, design=ROOT / "design" / "tank.toml"):

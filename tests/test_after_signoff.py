@@ -3,19 +3,16 @@
 make test runs these after signoff run; make pytest leaves them out.
 """
 
-import csv
-import re
-
 import pytest
 
-from eggstack import lobench
+from eggstack import lobench, spectable
 from eggstack.errors import EggstackError
 
 from conftest import ROOT
 
 pytestmark = pytest.mark.after_signoff
 
-VALUES = ROOT / "build" / "signoff" / "qlmv" / "spec" / "values.csv"
+VALUES = spectable.VALUES
 START_POINT = ROOT / "doc" / "start_point.rst"
 CORNERS = ("tt", "slow", "fast")
 
@@ -24,22 +21,6 @@ LO_BENCH_ROWS = ("supply_current", "gain_i", "gain_q", "iip3_i", "iip3_q", "phas
 
 # hand prediction against the conversion bench
 GAIN_TOLERANCE_DB = 1.0
-
-
-def read_values(path=VALUES):
-    """{(row, where): value} from signoff's values table; a missing or garbled table fails."""
-    try:
-        with open(path, newline="") as stream:
-            rows = list(csv.DictReader(stream))
-    except OSError as error:
-        raise EggstackError(path, f"cannot be read ({error.strerror}); run signoff run first") from None
-    values = {}
-    for number, row in enumerate(rows, start=2):
-        try:
-            values[(row["row"], row["where"])] = float(row["value"])
-        except (KeyError, TypeError, ValueError):
-            raise EggstackError(path, f"line {number} is not a row, a place and a number: {row}") from None
-    return values
 
 
 def predicted_gains(path=START_POINT):
@@ -60,7 +41,8 @@ def predicted_gains(path=START_POINT):
 
 @pytest.fixture(scope="module")
 def values():
-    return read_values()
+    """{(row, place): value} from signoff's values table."""
+    return {(row, place): value for row, figures in spectable.read_values(VALUES).items() for place, value in figures}
 
 
 def test_every_lo_bench_row_has_a_figure_at_every_corner(values):
@@ -100,21 +82,15 @@ def test_conversion_gain_agrees_with_the_start_point(values, corner):
             f"{row} at {corner}: bench {values[(row, corner)]:.2f} dB, start point {predicted:.1f} dB"
 
 
-# the readers themselves
-def test_values_table_missing_fails(tmp_path):
-    with pytest.raises(EggstackError, match="cannot be read"):
-        read_values(tmp_path / "values.csv")
-
-
-def test_values_table_garbled_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ngain_i,tt,n/a,dB,schematic\n")
-    with pytest.raises(EggstackError, match=re.escape(f"{path}: line 2")):
-        read_values(path)
-
-
+# the reader of the start point
 def test_start_point_without_a_corner_fails(tmp_path):
     path = tmp_path / "start_point.rst"
     path.write_text(".. rubric:: Conversion gain per channel (dB)\n\ntt  30.5  -1.9  -1.6  4.5  -0.3  26.7\n")
     with pytest.raises(EggstackError, match="not \\['tt', 'slow', 'fast'\\]"):
         predicted_gains(path)
+
+
+def test_start_point_reads_each_corner():
+    gains = predicted_gains()
+    assert set(gains) == set(CORNERS)
+    assert all(10 < gain < 40 for gain in gains.values())

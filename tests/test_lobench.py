@@ -6,6 +6,8 @@ import pytest
 from eggstack import lobench, lofit, spice
 from eggstack.errors import EggstackError
 
+from conftest import fails
+
 LO = 1572.42e6
 RF = 1575.42e6
 RF1, RF2 = 1575.42e6, 1576.42e6
@@ -175,16 +177,6 @@ def compression_run(folder, step_time, changes=((0.0, LO),)):
     return write_bench(folder, "compression", time, vectors, settings)
 
 
-def fails(call, path, *words):
-    with pytest.raises(EggstackError) as caught:
-        call()
-    message = str(caught.value)
-    assert message.startswith(f"{path}: "), message
-    for word in words:
-        assert word in message, message
-    return message
-
-
 def gain(out_mv, in_mv=0.447):
     return 20 * math.log10(out_mv / in_mv)
 
@@ -337,6 +329,14 @@ def test_twotone_drift_just_inside_passes(tmp_path):
     changes = drift_changes(0.9 * TWOTONE_DRIFT, TWOTONE_RECORD)
     folder = twotone_run(tmp_path, QUIET_TONES, QUIET_TONES, changes=changes)
     assert lobench.twotone(folder)["lo_drift_khz"] == pytest.approx(0.9 * TWOTONE_DRIFT / 1e3, abs=2)
+
+
+@pytest.mark.parametrize("drift, error_db", [(2e3, 0.5), (10e3, 2.5)])
+def test_twotone_im3_error_from_a_drift(tmp_path, drift, error_db):
+    """How far an LO that steps by drift halfway through the record moves an IM3 product 40 dB down."""
+    folder = twotone_run(tmp_path, QUIET_TONES, QUIET_TONES, changes=drift_changes(drift, TWOTONE_RECORD))
+    im3 = lobench.twotone(folder)["im3_i_dbc"]
+    assert -40 < im3 < -40 + error_db
 
 
 @pytest.mark.parametrize("drift", [1.1 * TWOTONE_DRIFT, -1.1 * TWOTONE_DRIFT])

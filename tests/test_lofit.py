@@ -7,7 +7,7 @@ from eggstack import lofit, spice
 from eggstack.errors import EggstackError
 from eggstack.spec import load_spec
 
-from conftest import ROOT
+from conftest import ROOT, fails
 
 CASES = ROOT / "tests" / "cases"
 RF = 1575.42e6
@@ -45,16 +45,6 @@ def write_record(path, time, *vectors):
     rows = [" ".join(f"{x: .8e}" for v in vectors for x in (t, v[k])) for k, t in enumerate(time)]
     path.write_text("\n".join(f" {row} " for row in rows) + "\n")
     return path
-
-
-def fails(call, path, *words):
-    with pytest.raises(EggstackError) as caught:
-        call()
-    message = str(caught.value)
-    assert message.startswith(f"{path}: "), message
-    for word in words:
-        assert word in message, message
-    return message
 
 
 # records

@@ -35,10 +35,12 @@ The tests and sign-off run with
     make test
 
 which runs pytest, builds the layout and the extraction, runs
-`signoff run signoff/qlmv.toml` and prints `signoff/pending`, the list of what
-is not met or not built yet. Sign-off runs the match, tuning and start-up benches
-on the whole cell's schematic at every corner; until the cell has a layout, its
-rows are judged on the schematic and stay open.
+`signoff run signoff/qlmv.toml`, then the checks on sign-off's figures
+(`pytest -m after_signoff`), and prints `signoff/pending`, the list of what is
+not met or not built yet. Sign-off runs the match, tuning, start-up,
+conversion, two-tone and compression benches on the whole cell's schematic at
+every corner, and the conversion bench in 10 mismatch samples; until the cell
+has a layout, its rows are judged on the schematic and stay open.
 
 Two longer runs are make targets and not part of `make test`:
 `make tuning-sweep` (the 25-step VTUNE sweep at every corner and inductance
