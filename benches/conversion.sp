@@ -1,14 +1,14 @@
 QLMV conversion: gain, I/Q phase and supply current with the LO trimmed to 1572.42 MHz
-* One transient at a fixed maximum step h. From the DC point SUCAP is set to
-* 0 V, so the start-up device kicks the QVCO. Every twait the run stops and
-* reads the LO from the rising zero crossings of the I tank over the last
-* tmeas. Once two readings at one VTUNE agree within fsettle, or within a
+* One transient at a step held at h (benches/lo_bench.inc). From the DC
+* point SUCAP is set to 0 V, so the start-up device kicks the QVCO. Every
+* twait the run stops and reads the LO from the rising zero crossings of the
+* I tank over the last tmeas. Once two readings at one VTUNE agree within fsettle, or within a
 * tenth of their distance from flo while that is large, VTUNE takes a secant
 * step towards flo, until a settled reading lies within ftrim of flo. The
 * first step, and any whose secant slope lies outside a quarter to four times
 * kvco (a drifting LO can read alike at two VTUNE values), takes kvco instead.
-* Only then is the RF switched on, because it pulls and frequency-modulates
-* the LO. The record starts tif later, once the IF pole has settled, covers
+* Only then is the RF switched on, so the trim reads the free-running LO.
+* The record starts tif later, once the IF pole has settled, covers
 * trec (two IF periods) and goes to conversion.txt with the settings that
 * eggstack.lobench needs in conversion.par. A trim that has not ended by tcap
 * writes neither.

@@ -28,13 +28,14 @@ TRIM_TOLERANCE_HZ = 200e3
 # ratio, and 300 kHz over a conversion record shifts the IF tone's phase by at
 # most 4 degrees, which takes under 0.03 dB off its fitted amplitude. The RF
 # pulls the LO a little further at each power step of the compression bench,
-# so there each step is judged and fitted on its own. An IM3 product 40 dB
+# so there each step is judged and fitted on its own; an LO that steps by
+# 600 kHz halfway through a step moves P1dB by under 0.05 dB. An IM3 product 40 dB
 # below its tone is more sensitive: an LO that steps by 2 kHz halfway through
 # the record moves it by 0.45 dB, and by 10 kHz by 2.1 dB. The two-tone record
 # therefore allows 100 kHz and prints its drift beside the IIP3 figures.
 CONVERSION_DRIFT_HZ = 300e3
 TWOTONE_DRIFT_HZ = 100e3
-COMPRESSION_DRIFT_HZ = 300e3
+COMPRESSION_DRIFT_HZ = 600e3
 
 RECORD_VECTORS = ("lo", "loq", "ifi", "ifq", "rf", "ifip", "ifin", "ifqp", "ifqn")
 

@@ -58,9 +58,9 @@ def test_phase_error_has_a_figure_in_every_mismatch_sample(values):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the two-tone IIP3 lies far below P1dB + 9.64 dB, because the IM3 products of this cell "
-                          "come mostly from the LO's frequency modulation at the 1 MHz tone spacing, which a "
-                          "single tone does not cause (Benches on the schematic, section IIP3 against compression)")
+                   reason="at the bench's 20 ps step the two-tone IM3 products are mostly numerical: at tt they fall "
+                          "from -32.7 dBc at 20 ps to -48.3 dBc at 2.5 ps (LO benches on the schematic, section "
+                          "Time step), so the bench's IIP3 lies far below P1dB + 9.64 dB")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_iip3_lies_near_p1db_plus_9_64_db(values, corner):
     try:
@@ -70,10 +70,10 @@ def test_iip3_lies_near_p1db_plus_9_64_db(values, corner):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the conversion bench reads 10 to 12 dB below the start point's prediction, because the "
-                          "LNA's transconductance and the commutation of its RF current into the IF coils fall "
-                          "short of the hand model (eggstack design notes, section Conversion gain against the "
-                          "start point)")
+                   reason="the conversion bench reads 2.6 to 16 dB below the start point's prediction (17.45 against "
+                          "26.7 dB at tt), because the LNA's transconductance and the commutation of its RF current "
+                          "into IF current fall short of the hand model (eggstack design notes, section Conversion "
+                          "gain against the start point)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_conversion_gain_agrees_with_the_start_point(values, corner):
     predicted = predicted_gains()[corner]
