@@ -1,15 +1,17 @@
 Benches on the schematic
 ========================
 
-Three benches measure the rows of the whole cell: the match bench for S11 and
-the noise figure, the tuning bench for the LO span, and the start-up bench for
-the start-up time and the residual current of the start-up circuit. They are
-the [[bench]] entries match, tuning and startup of ``signoff/qlmv.toml``, plain
-ngspice decks that place the cell as ``X1`` and print their figures as
-``name = number``. signoff supplies the models, the corner, the lscale of the
-LO rows and ``cells/qlmv.spice``. The fourth bench of the file, ``benches/op.sp``,
-gives the DC point (The QLMV cell, section DC point at every corner). No row
-uses it, so signoff does not run it.
+Three benches measure the rows of the whole cell that need no RF with the LO
+running: the match bench for S11 and the noise figure, the tuning bench for
+the LO span, and the start-up bench for the start-up time and the residual
+current of the start-up circuit. They are the [[bench]] entries match, tuning
+and startup of ``signoff/qlmv.toml``, plain ngspice decks that place the cell
+as ``X1`` and print their figures as ``name = number``. signoff supplies the
+models, the corner, the lscale of the LO rows and ``cells/qlmv.spice``. The
+conversion, two-tone and compression benches, which trim the LO and record
+the IF outputs, are described in LO benches on the schematic. The op bench of
+the file, ``benches/op.sp``, gives the DC point (The QLMV cell, section DC
+point at every corner). No row uses it, so signoff does not run it.
 
 Every bench loads the cell as the specification does. IREF sinks 20 uA from
 VDD, VDDS is fed from VDD through the ammeter VSU, each IF output has 1 pF to
@@ -110,7 +112,7 @@ reads 270 degrees and fails.
 Figures at every corner
 -----------------------
 
-Each of the five rows is met on the schematic at every corner, and the
+Each of the five rows of these benches is met on the schematic at every corner, and the
 stretch row noise_figure is missed at slow by 0.59 dB. S11 is worst at slow, where its
 worst point lies at the top of the band (1585 MHz). At tt and fast it lies at
 the bottom edge. The start-up time at slow is 996 ns, 4 ns inside its row.

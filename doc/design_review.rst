@@ -67,10 +67,12 @@ First review
        search, and every transient is sized by step counts.
      - Partly carried now. Run cost and sign-off (section Run cost) records
        the core-seconds of one tank bench run and of the whole signoff run,
-       and Benches on the schematic (section Run cost) those of one run of
-       each bench of the whole cell at each step. signoff's spec runs of the
-       match, tuning and start-up benches come to 438 to 705 core-seconds.
-       The search budget waits for plan:step:size_ci.
+       and Benches on the schematic and LO benches on the schematic (sections
+       Run cost) those of one run of each bench of the whole cell. With the
+       conversion, two-tone and compression benches the spec runs on the
+       schematic come to about 5,300 core-seconds on the machine that measured
+       them, against the plan's 2,500. The search budget waits for
+       plan:step:size_ci.
    * - R4
      - With 5.7 pF per A node, 17.8 ohm at 1572 MHz sits in series with the
        coil's 54 ohm, the tank sees 3.2 to 4.1 nH, the LO moves 10 % and the A
@@ -98,10 +100,14 @@ First review
      - The start-point solver sizes the IF load for 2 kohm per side at tt
        (if_load_ohm in the specification file) and predicts the gain with the
        transfer, pole and commutation losses. The prediction is 26.7 dB at tt
-       and 28.6 dB at fast, but 24.6 dB at slow, 0.4 dB short of the gain
-       rows (Start point (eggstack hand), sections Conversion gain and Start
-       point). Holding it against the conversion bench within 1 dB waits for
-       plan:bench:conversion.
+       and 28.6 dB at fast, but 24.6 dB at slow (Start point (eggstack hand),
+       section Start point). The conversion bench reads about 9 dB less at tt
+       (17.45 dB), and eggstack design notes (section Conversion gain against
+       the start point) splits the gap into the LNA's transconductance
+       (-3.5 dB), the commutation of the RF current into IF current (-6.7 dB)
+       and the IF load (+1.0 dB). The 1 dB agreement is a listed miss,
+       ``tests/test_after_signoff.py::test_conversion_gain_agrees_with_the_start_point``,
+       run on the figures of every signoff run.
    * - R6
      - At ss and 85 C the saturation voltages leave 0.09 V for the IF swing,
        M_b falls into triode and the 1:105 mirror gives 0.93 to 1.29 mA
@@ -227,30 +233,35 @@ that carries it.
      - Two cores coupled with one inversion have two quadrature modes, and the
        plan never fixes whether I leads or lags Q. A phase figure read as
        ||phase| - 90| passes both modes.
-     - Holds for the plan. The QVCO is built (qlmv_core twice, XCOREI and
-       XCOREQ), and its start-up bench checks the LO sequence. The
-       conversion bench is not built.
+     - Holds for the cell as built. The QVCO runs in either mode, and which
+       one a run lands in depends on small details of its start: the start
+       point's VTUNE, the time step, the corner and the mismatch sample.
      - The cell's port table states which IF output leads for RF above LO
-       (The QLMV cell, section Ports). After a supply ramp the start-up
-       bench fails when the Q core's LO does not lead the I core's by
-       90 degrees within 45, so the other mode, which reads 270 degrees,
-       fails. It reads 90.0 to 90.13 degrees at every corner (Benches on the
-       schematic, section Figures at every corner), and
-       ``tests/test_benches.py`` checks that a lagging Q core fails.
-       Computing phase_error_deg from the signed phase of the IF outputs
-       waits for plan:check:iq_sequence and plan:bench:conversion.
+       (The QLMV cell, section Ports). The start-up bench fails when the Q
+       core's LO does not lead the I core's by 90 degrees within 45, and it
+       read 90.0 to 90.13 degrees at every corner after its supply ramp. The
+       conversion bench reads the signed phase of the IF outputs against the
+       port table (``phase_error_deg``), so a run in the other mode reads
+       near 180 degrees and fails the phase_error row, and it prints the
+       phase of the Q tank against the I tank (``lo_q_phase_deg``) beside it.
+       Runs of the same bench landed in both modes (LO benches on the
+       schematic, section The two QVCO modes). Making one mode the only one is
+       a change to the QVCO that waits for the search.
    * - S3
      - With the LO trimmed by interpolation and a fixed 1 us FFT, a 100 kHz
        trim error leaks the negative-frequency image into the 3 MHz bin and
        moves the I and Q phases by up to 1.9 degrees; 16 kHz already swamps the
        IM3 bins.
-     - Holds for the plan; the conversion and two-tone benches are not built
-       yet.
-     - Rule for those benches: the LO frequency is measured over the whole
-       record, DC, the IF tones and the IM3 products are fitted by least
-       squares at their actual frequencies, and a bench fails when the LO
-       drifts within the record or misses its trim tolerance
-       (plan:bench:conversion, plan:bench:twotone).
+     - Holds for the plan; fixed in the LO benches.
+     - ``eggstack/lobench.py`` and ``eggstack/lofit.py`` (LO benches on the
+       schematic, section Fit and figures). The trimmed LO is read before the
+       RF comes on and must lie within 200 kHz of its target. The LO of the
+       record is read over its whole length, its two halves must agree within
+       300 kHz (1.5 MHz in the two-tone record, whose LO the tones modulate at
+       their spacing), and DC, the IF tones and the IM3 products are fitted
+       at the frequencies that follow from it. ``tests/test_lobench.py`` holds
+       every LO limit just inside and just past, and reads a known phase with
+       the LO 60 kHz off its target within 0.1 degree.
    * - S4
      - In the inductor model the substrate resistance is reached only through
        the oxide capacitance, so with oxide=0 the extracted netlist's coils
@@ -336,10 +347,14 @@ The fix is what the plan now says.
        against 55 to 76 at 5 ps, and is checked against the 5 ps sweep at
        every corner and lscale (``doc/tuning_sweep.rst``). A start-up run
        costs 70 to 105 and a match run about 1, so signoff's 3 match, 9
-       tuning and 3 start-up runs come to 438 to 705 core-seconds. The
-       conversion, two-tone and compression benches, and the CI allocation
-       set from all the measurements, wait for plan:bench:conversion,
-       plan:bench:twotone and plan:bench:compression.
+       tuning and 3 start-up runs come to 438 to 705 core-seconds. LO
+       benches on the schematic (section Run cost) records one run of the
+       conversion, two-tone and compression benches, measured on a machine
+       about three times slower: 165 to 204 core-seconds for the first two
+       and 397 for compression, at a 20 ps step held fixed. The same
+       document (section Time step) holds their gain, phase and IM3 against
+       runs at 10, 5 and 2.5 ps. The spec runs exceed the plan's 2,500
+       core-seconds on that machine.
    * - D4
      - Once 10 to 15 ohm of Lg resistance is counted in the 50 ohm, a centred
        match at Q 2 or 2.5 gives a worst S11 of -11.4 to -12.8 dB over the

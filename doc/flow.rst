@@ -59,6 +59,16 @@ minutes to set up the Python packages and the Debian packages. The run of
 ``.ci/run`` on a clean clone on 2026-12-20 (commit 5ff9044, 8 cores) took
 3 min 40 s of wall time and 9 min 21 s of user time.
 
+The conversion, two-tone and compression benches add 19 spec runs to the
+signoff run, about 4,000 core-seconds as measured on the machine of the
+session that built them (LO benches on the schematic, section Run cost).
+That machine was about three times slower than the one of the table above:
+it read 87 core-seconds for a tuning run and 521 s for pytest. On it, CI's
+whole work comes to about 6,300 core-seconds, which a 2-core machine of
+that speed would finish in about 55 minutes, inside the hour but
+well past the plan's allocation of 3,600 core-seconds for the benches on the
+extracted cell.
+
 Sign-off
 --------
 
@@ -73,14 +83,19 @@ cell has a layout and an extracted netlist, so every row stands open in
 ``signoff/pending`` with its figure on the schematic, and the verdict cannot
 be SIGNOFF PASS until the layout exists.
 
-signoff runs three benches of the whole cell (Benches on the schematic). The
-match bench gives s11 and the stretch row noise_figure, the tuning bench
-lo_low and lo_high, and the start-up bench startup_time and startup_residual.
-In the signoff run of 2026-12-20 04:44 UTC these five rows were met on the
-schematic at every corner, and noise_figure was missed at slow (4.59 dB
-against 4 dB). The op bench is listed too, but no row uses it, so signoff
-does not run it. The rows of the conversion, two-tone and compression benches
-fail, because those benches are not built yet.
+signoff runs six benches of the whole cell. The match bench gives s11 and
+the stretch row noise_figure, the tuning bench lo_low and lo_high, and the
+start-up bench startup_time and startup_residual (Benches on the schematic).
+The conversion bench gives supply_current, gain_i, gain_q and phase_error at
+every corner and phase_error_mismatch in 10 mismatch samples at tt, the
+two-tone bench iip3_i and iip3_q, and the compression bench the stretch row
+p1db (LO benches on the schematic). ``doc/spec_table.rst`` holds every row at
+each corner from the last signoff run. The op bench is listed too, but no row
+uses it, so signoff does not run it. After signoff run, ``make test`` runs the
+checks on its figures (``pytest -m after_signoff``): every LO row must have a
+figure at every corner and ten distinct mismatch samples, and two listed
+misses compare the IIP3 with P1dB + 9.64 dB and the gain with the start
+point.
 
 Two planted faults are run. ``tests/faults/thin_gate_path.patch`` draws the
 tank's varactor gate path as thin as the first layout did, and the faults
@@ -90,6 +105,11 @@ check requires ``make check-extracted`` to fail on it, which it did in the
 degeneration coils and requires spec:s11/schematic to fail. The match bench
 keeps the worst S11 under -10 dB at every corner with the fault, as the start
 point predicted, so the fault is a listed miss (Design review findings, D4),
-and it stands under qlmv:faults:ls_halved in ``signoff/pending``. The four
-other faults of the plan test parts that are not built yet and stand in
-``signoff/pending``.
+and it stands under qlmv:faults:ls_halved in ``signoff/pending``. The fault ``tests/faults/mixer_pair.patch`` cuts the I mixer's switching
+pair on the drain DP to the minimum width, and ``tests/test_faults.py`` checks
+that it applies and changes that pair alone. Its two [[fault]] entries, which
+would require spec:gain_i/schematic and spec:phase_error/schematic to fail,
+are not in ``signoff/qlmv.toml`` yet: gain_i fails at every corner without the
+fault, so no item of it can go from pass to fail, and the entry could only be
+missed. The patch waits under plan:fault:mixer_pair. The three other faults of
+the plan test parts that are not built yet and stand in ``signoff/pending``.

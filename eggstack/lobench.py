@@ -206,6 +206,7 @@ def compression(folder):
 
     The RF pulls the LO further at every step, so each step is fitted at the LO
     of its own window, and the drift is judged between the halves of each window.
+    The sweep ends below the first step whose LO drifts, and P1dB must lie below it.
     """
     folder = Path(folder)
     par = folder / "compression.par"
@@ -226,7 +227,7 @@ def compression(folder):
     free_hz = _trimmed(path, trim, settings["lo_target_hz"])
     drift_hz = COMPRESSION_DRIFT_HZ
     rf_hz = settings["rf_hz"]
-    gains, step_lo = [], []
+    gains, step_lo, stopped = [], [], None
     for k in range(steps):
         begin = start + k * step_time + settle
         end = start + (k + 1) * step_time
@@ -237,7 +238,9 @@ def compression(folder):
         try:
             step_lo_hz = lofit.lo_drift(halves, free_hz, None, source=path, drift_tolerance_hz=drift_hz).mean_hz
         except EggstackError as error:
-            raise EggstackError(path, f"step {k} ({powers[k]:g} dBm): {error.cause}") from None
+            # a strong tone can pull the LO off; the sweep ends below that step
+            stopped = f"step {k} ({powers[k]:g} dBm): {error.cause}"
+            break
         step_lo.append(step_lo_hz)
         (rf_amplitude,) = _rf_amplitude(path, window, [rf_hz], step_lo_hz)
         i_tone = _fit(path, window, "ifi", [abs(rf_hz - step_lo_hz), step_lo_hz]).tones[0]
@@ -250,7 +253,13 @@ def compression(folder):
     for power, gain, lo_hz in zip(powers, gains, step_lo):
         figures[f"lo_at_{_power_name(power)}_mhz"] = lo_hz / 1e6
         figures[f"gain_at_{_power_name(power)}_db"] = gain
-    figures["p1db_dbm"] = lofit.p1db_dbm(powers, gains, source=path)
+    figures["steps_fitted"] = len(gains)
+    try:
+        figures["p1db_dbm"] = lofit.p1db_dbm(powers[:len(gains)], gains, source=path)
+    except EggstackError as error:
+        if stopped is None:
+            raise
+        raise EggstackError(path, f"{error.cause}; the sweep ends at {stopped}") from None
     return figures
 
 

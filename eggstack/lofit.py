@@ -26,8 +26,11 @@ PEAK_MIN_V = 0.05
 PERIODS_MIN = 8
 
 # small-signal steps of a compression sweep
+# The cell's gain at the lowest steps scatters by up to 0.24 dB from run to run
+# at a 20 ps step (an IF of a few tenths of a mV), so the first two steps may
+# differ by 0.3 dB; the mean then sets P1dB within 0.15 dB.
 SMALL_SIGNAL_STEPS = 2
-SMALL_SIGNAL_SPREAD_DB = 0.1
+SMALL_SIGNAL_SPREAD_DB = 0.3
 
 # whether the greater or the lesser value of a figure is the worse
 WORSE = {

@@ -592,3 +592,12 @@ def test_iip3_proof_catches_a_10_db_slip_and_swapped_figures():
 def test_iip3_proof_of_a_missing_figure_fails():
     with pytest.raises(EggstackError, match="not a finite number"):
         lobench.iip3_proof(float("nan"), -40.0, source="values.csv")
+
+
+def test_compression_sweep_ends_below_a_step_whose_lo_drifts(tmp_path):
+    """A strong tone that pulls the LO off in the last step ends the sweep below it, and says so."""
+    changes = [(0.0, LO), (step_window_middle(STEPS - 1), LO + 1.1 * COMPRESSION_DRIFT)]
+    folder = compression_run(tmp_path, DECK_STEP_TIME, changes=changes)
+    # the cubic reaches 1 dB of compression at the last step but one, exactly at the limit of the sweep
+    fails(lambda: lobench.compression(folder), folder / "compression.txt", "never falls 1 dB",
+          f"the sweep ends at step {STEPS - 1}", "drifts by")

@@ -316,5 +316,15 @@ def test_p1db_that_never_compresses_fails():
 
 
 def test_p1db_of_a_sweep_that_starts_compressed_fails():
-    fails(lambda: lofit.p1db_dbm([-50, -49, -48, -47], [26.0, 25.7, 25.2, 24.5], source="compression"),
+    spread = 1.05 * lofit.SMALL_SIGNAL_SPREAD_DB
+    fails(lambda: lofit.p1db_dbm([-50, -49, -48, -47], [26.0, 26.0 - spread, 25.2, 24.5], source="compression"),
           "compression", "does not start at small signal")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_p1db_with_small_signal_steps_just_inside_their_spread(sign):
+    spread = 0.95 * lofit.SMALL_SIGNAL_SPREAD_DB
+    gains = [26.0, 26.0 - sign * spread, 25.4, 24.4]
+    reference = 26.0 - sign * spread / 2
+    exact = -48 + (gains[2] - (reference - 1)) / (gains[2] - gains[3])
+    assert lofit.p1db_dbm([-50, -49, -48, -47], gains, source="compression") == pytest.approx(exact, abs=1e-9)

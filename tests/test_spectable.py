@@ -50,3 +50,10 @@ def test_limits_row_without_a_limit_fails(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "gain_i"\nfigure = "conversion.gain_i_db"\n')
     with pytest.raises(EggstackError, match="exactly one of min and max"):
         spectable.read_rows(limits)
+
+
+def test_sampled_row_elsewhere_than_the_typical_corner_says_so(tmp_path):
+    rows = [{"name": "phase_error_mismatch", "max": 3, "unit": "deg", "samples": 10}]
+    path = write_values(tmp_path / "values.csv", ["phase_error_mismatch,tt sample 1,0.12,deg,schematic"])
+    text = spectable.table(spectable.read_values(path), CORNERS, rows, "run X")
+    assert text.count("not run (samples at tt only)") == 2

@@ -1,0 +1,450 @@
+LO benches on the schematic
+===========================
+
+Three benches measure the rows that need the LO running: ``conversion`` for
+the conversion gain of each channel, the I/Q phase error and the supply
+current, ``twotone`` for the IIP3 of each channel and ``compression`` for the
+input P1dB of the I output. They are the [[bench]] entries of the same names
+in ``signoff/qlmv.toml``. Each deck trims the free-running LO to 1572.42 MHz,
+switches the RF on and records the tank and IF voltages with wrdata. The post
+step ``python -m eggstack.lobench BENCH`` then fits the record and prints the
+figures. The cell is loaded as in the other benches (Benches on the
+schematic), and the RF comes from a 100 ohm differential source, two
+behavioural sources of 50 ohm each whose EMF is held on the node AMP.
+
+Trim and record
+---------------
+
+The trim and the circuit around the cell are shared, in
+``benches/lo_trim.inc`` and ``benches/lo_bench.inc``. Each bench is one
+transient whose step is held at 20 ps (section Time step), started from the
+DC point with the start-up node SUCAP set to 0 V, so the start-up device
+kicks the QVCO at t = 0. From 160 ns on, the run stops every 60 ns and reads the LO from the
+rising zero crossings of the I tank, v(x1.tpi) - v(x1.tni), over the last
+60 ns. Once two readings at one VTUNE agree within 100 kHz (or within a tenth
+of their distance from the target while that is large), VTUNE takes a secant
+step towards 1572.42 MHz, and the trim ends when a settled reading lies within
+100 kHz of it. The first step takes a slope of -1100 MHz/V, as does any step
+whose secant slope lies outside a quarter to four times that. VTUNE starts at
+0.365 V, near the answer at tt, where 11 of the 13 conversion runs sit.
+
+We wait for two agreeing readings because the LO does not follow VTUNE at
+once. The varactor gates return to their bias with a time constant near 27 ns
+(QVCO tank, section Sizing), and at slow the LO is still settling from its
+kick for the first 600 to 900 ns. A trim that has not ended by 2.5 us writes
+no record, and the bench prints no figure.
+
+The RF stays off during the trim, so the trim reads the free-running LO,
+which is what the rows mean by an LO trimmed to 1572.42 MHz. The RF is
+switched on at the end of the trim (rf_on), and the record starts 100 ns
+later, once the IF pole near 4.5 MHz has settled. It covers two IF periods
+(667 ns) in the conversion bench and 1 us, one period of the 1 MHz tone
+spacing, in the two-tone bench. The conversion tone is -60 dBm and the two
+tones are -50 dBm each. The compression bench holds each of its six power
+steps, -58 to -18 dBm in 8 dB steps, for 1.3 IF periods plus 40 ns.
+
+Fit and figures
+---------------
+
+``eggstack/lobench.py`` reads the record and the settings that the deck
+writes beside it (``BENCH.par``). It judges the LO first.
+
+.. list-table:: LO checks of eggstack.lobench
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Why
+   * - Free-running LO over the last trim window before rf_on
+     - within 200 kHz of 1572.42 MHz
+     - The IF then lies within 7 % of 3 MHz.
+   * - LO of the record's two halves (conversion)
+     - differ by at most 300 kHz
+     - A drift is common to I and Q, so it moves neither the phase error nor
+       a gain ratio. 300 kHz over the record shifts the IF tone's phase by at
+       most 4 degrees, which takes under 0.03 dB off its fitted amplitude.
+   * - LO of the record's two halves (twotone)
+     - differ by at most 100 kHz
+     - An IM3 product 40 dB below its tone is far more sensitive than a gain.
+       An LO that steps by 2 kHz halfway through the record moves it by
+       0.45 dB, and one that steps by 10 kHz by 2.1 dB
+       (``tests/test_lobench.py``). The limit catches a trim that has not
+       settled, and the bench prints the drift beside the IIP3 figures.
+   * - LO of the two halves of each power step (compression)
+     - differ by at most 600 kHz
+     - The RF pulls the LO further at every step, so each step is fitted at
+       its own LO. An LO that steps by 600 kHz halfway through a step moves
+       P1dB by under 0.05 dB. A strong tone can pull the LO off altogether
+       (by 6 MHz at slow and -26 dBm), so the sweep ends below the first step
+       that fails, and P1dB must lie below that step.
+
+DC and the tones are then fitted by least squares at the frequencies that
+follow from the measured LO (``eggstack/lofit.py``), so a trim error or a pull
+of the LO by the RF moves the fit with the IF instead of leaking between FFT
+bins. Each sample is weighted by the time it stands for and by a Hann window.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - From
+   * - conversion
+     - ``gain_i_db``, ``gain_q_db``
+     - the IF tone of v(ifip) - v(ifin) (and of the Q pair) against the RF
+       tone of v(rfp) - v(rfn), both fitted beside the LO at its own frequency
+   * - conversion
+     - ``phase_error_deg``
+     - the phase of the Q IF tone against the I IF tone, signed, against the
+       port table's -90 degrees for RF above LO (The QLMV cell, section
+       Ports). The wrong sequence reads near 180 degrees.
+   * - conversion
+     - ``idd_ma``
+     - the mean current from VDD over the record; VDDS and IREF are fed from
+       VDD, so both are counted
+   * - conversion
+     - ``a_lo_mv``
+     - the LO amplitude at the A nodes (IFIP, IFIN, IFQP, IFQN), the largest
+       of the four
+   * - twotone
+     - ``iip3_i_dbm``, ``iip3_q_dbm``
+     - P_in + (P_fund - P_IM3) / 2 for each IM3 product (2 and 5 MHz) against
+       its neighbouring fundamental, the worse of the two
+   * - compression
+     - ``p1db_dbm``
+     - the gain of each step, interpolated to 1 dB below the mean of the
+       first two steps, which must agree within 0.3 dB (the cell's gain at the
+       lowest steps scatters by up to 0.24 dB between runs)
+   * - all
+     - ``lo_trim_mhz``, ``lo_mhz``, ``lo_pull_khz``, ``lo_drift_khz``,
+       ``lo_q_phase_deg``
+     - the trimmed LO, the LO in the record, its pull by the RF, its drift,
+       and the phase of the Q tank against the I tank
+
+``tests/test_lobench.py`` runs the fit on synthetic records. A known I/Q
+phase with the LO 60 kHz off its target reads true within 0.1 degree, a known
+IM3 level within 0.5 dB, and a memoryless cubic gives IIP3 9.45 dB above
+P1dB, within 0.3 dB of 9.64. Each LO limit is held just inside and just past,
+in both signs. A reversed sequence reads 180 degrees. I worse than Q, Q worse
+than I, and the upper IM3 product worse than the lower and the other way
+round each pick the worse figure. A missing, short or garbled record or
+settings file fails with the file named.
+
+Mismatch
+--------
+
+The phase_error_mismatch row runs the conversion bench in signoff's 10
+mismatch samples at tt. signoff loads the kit's mismatch sections and sets
+``.option seed`` for each sample, and the deck sets no seed of its own. The
+trim stops and resumes one transient and never resets the circuit, so each
+sample keeps its mismatch throughout. The after-signoff check
+``tests/test_after_signoff.py`` requires ten figures that all differ, so a
+seed that failed to reach the samples would show.
+
+The two QVCO modes
+------------------
+
+The two cores are coupled with one inversion, so the QVCO has two quadrature
+modes, one with the Q core's LO leading the I core's by 90 degrees and one
+with it lagging (Design review findings, S2). The port table of the cell
+names the first (The QLMV cell, section Ports), and the start-up bench finds
+it after its supply ramp at every corner. The LO benches start from the DC
+point instead, with the start-up device's kick, and there the QVCO lands in
+either mode. Which one it takes depends on small details of the start, and
+both are stable once reached.
+
+.. list-table:: Mode of the QVCO in runs of this session (lo_q_phase_deg, or q_lead_deg of a plain start)
+   :header-rows: 1
+
+   * - Start
+     - tt
+     - slow
+     - fast
+   * - DC point, VTUNE 0.35 V, 20 ps, step control on
+     - -90
+     - -90
+     - -90
+   * - DC point, VTUNE 0.365 V, 20 ps, step control on (signoff run of 10:06 UTC)
+     - +90
+     - -90
+     - +90
+   * - DC point, VTUNE 0.365 V, 5 ps and 10 ps
+     - -90
+     -
+     -
+   * - DC point, VTUNE 0.368 V, with an extra current kick into the Q tank at
+       0 to 480 ps after the start-up device's
+     - -90 in all four
+     -
+     -
+   * - Supply ramp of 100 ns, VTUNE 0.365 V, 20 ps
+     - -90
+     - +90
+     - -90
+   * - Supply ramp of 100 ns, VTUNE 0.6 V, 10 ps (start-up bench)
+     - +90
+     - +90
+     - +90
+
+A run in the other mode reads a phase error near 180 degrees, which the
+phase_error rows count as a failure, and rightly so: nothing in the cell
+keeps it out of that mode. Within either mode the I and Q outputs lie within
+about 0.1 degree of quadrature at tt. The two modes also differ in gain
+(17.45 against 15.3 dB at tt) and in frequency at one VTUNE, so the LO rows
+of the tuning bench, which starts from the DC point as well, are read in
+whichever mode its runs land in. Making one mode the only one, for example by
+a phase shift in the coupling path, is a change to the QVCO for the search.
+
+Time step
+---------
+
+The plan lets these benches run at 20 ps because the trim takes out the
+trapezoidal rule's frequency warp along with every other LO error. That holds
+only while the step stays at 20 ps. Left to its truncation-error control,
+ngspice cut the step to between about 10 and 20 ps as the IF envelope
+changed, and since the warp is about 5 MHz at 20 ps and a quarter of that at
+10 ps, the LO was frequency-modulated by the signal. In the first two-tone runs
+the LO moved by 0.9 MHz on average and by 0.68 MHz between the halves of the
+record, which put sidebands on the IM3 frequencies and read IIP3 10 dB too
+low. ``benches/lo_bench.inc`` therefore loosens the truncation-error control
+(``.option trtol=50``) so that the step stays at h, and the LO pull and drift
+fall to tens of kHz.
+
+We compared the figures at tt against finer steps. The QVCO lands in either
+of its two modes from run to run (next section), and the modes differ in gain,
+so each comparison below is made within one mode.
+
+.. list-table:: Conversion bench at tt against the time step (runs of 2026-12-20, commit 1359810 with the changes named)
+   :header-rows: 1
+
+   * - Step
+     - Mode (Q tank against I)
+     - gain_i (dB)
+     - Phase error from the mode's quadrature (deg)
+     - LO pull by the RF (kHz)
+     - Core-seconds
+   * - 20 ps, step control on
+     - +90
+     - 17.35
+     - 0.41
+     - +270
+     - 250 to 380 (eight runs at once)
+   * - 20 ps, step held
+     - +90
+     - 17.45
+     - 0.11
+     - +32
+     - 165
+   * - 20 ps, step control on
+     - -90
+     - 14.67
+     - 0.72
+     - -120
+     - 285 (five runs at once)
+   * - 10 ps, step control on
+     - -90
+     - 15.24
+     - 0.08
+     - +51
+     - 348
+   * - 5 ps, step control on
+     - -90
+     - 15.30
+     - 0.02
+     - +16
+     - 568
+
+With the step held, the gain and the phase at 20 ps agree with the finer
+steps within 0.1 dB and 0.1 degree, which is far inside what the rows need.
+
+.. list-table:: Two-tone bench at tt against the time step (same runs)
+   :header-rows: 1
+
+   * - Step
+     - Mode
+     - iip3_i (dBm)
+     - IM3 (dBc)
+     - LO drift between halves (kHz)
+     - Core-seconds
+   * - 20 ps, step control on
+     - +90
+     - -43.85
+     - -12.3
+     - 684
+     - 300 to 400
+   * - 20 ps, step held
+     - +90
+     - -33.63
+     - -32.7
+     - 63
+     - 204
+   * - 10 ps, step control on
+     - -90
+     - -33.32
+     - -33.4
+     - 53
+     - 428
+   * - 10 ps, step held
+     - -90
+     - -31.69
+     - -36.6
+     - 32
+     - 422
+   * - 5 ps, step control on
+     - -90
+     - -28.96
+     - -42.1
+     - 11
+     - 737
+   * - 5 ps, step held
+     - -90
+     - -28.93
+     - -42.1
+     - 11
+     - 708
+   * - 2.5 ps, step held
+     - -90
+     - -25.86
+     - -48.3
+     - 8
+     - 1,279
+   * - 20 ps, step held, Gear-2 in place of the trapezoidal rule
+     - +90
+     - -34.28
+     - -31.4
+     - 65
+     - 192
+
+The IM3 products have not converged with the step. With the step held they
+fall by 4 to 6 dB each time the step halves, from -32.7 dBc at 20 ps to
+-48.3 dBc at 2.5 ps, and the LO's drift within the record falls with them.
+Gear-2 at 20 ps reads as the trapezoidal rule does. So most of what the
+20 ps bench reads as IM3 is numerical, and its IIP3 is a pessimistic bound,
+about 8 dB below the 2.5 ps run at tt. Where the cell's own IM3 lies we do
+not know yet, except that it is below -48 dBc at -50 dBm per tone, which
+puts IIP3 above -26 dBm at tt. The bench stays at 20 ps in CI because three
+two-tone runs at 5 ps would cost about 2,100 core-seconds and at 2.5 ps about
+3,800, more than CI's budget leaves (section Run cost), and the iip3 rows
+stand open with this reason.
+
+Figures at every corner
+-----------------------
+
+``doc/spec_table.rst`` gives every row at each corner from the last signoff
+run. The figures of these benches in the signoff run of 2026-12-20 11:01 UTC
+(commit 653283a) are below.
+
+.. list-table:: LO bench figures on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - idd_ma (supply_current)
+     - at most 2.5
+     - 2.354
+     - 2.348
+     - 2.335
+   * - gain_i_db / gain_q_db
+     - at least 25
+     - 17.45 / 17.48
+     - 21.96 / 21.94
+     - 12.62 / 12.62
+   * - phase_error_deg
+     - at most 3
+     - 0.11
+     - 179.76
+     - 0.02
+   * - lo_q_phase_deg (mode)
+     -
+     - +90.0
+     - -90.0
+     - +90.0
+   * - iip3_i_dbm / iip3_q_dbm
+     - at least -32
+     - -33.6 / -33.5
+     - -36.9 / -36.5
+     - -23.6 / -20.3
+   * - p1db_dbm (stretch)
+     - at least -42
+     - -32.5
+     - -39.3
+     - -19.1
+
+The p1db figures come from a run of the compression bench alone (``signoff
+sim signoff/qlmv.toml compression --schematic`` of 2026-12-20 11:28 UTC,
+commit 653283a with the sweep of -58 to -18 dBm and the small-signal spread of 0.3 dB that the next commit holds), because the signoff run
+above still swept from -54 dBm, where the gain at tt had already fallen
+0.23 dB, and gave no figure. At slow the LO is pulled off by 6 MHz at -18 dBm,
+so that sweep ends at -26 dBm, below which P1dB lies.
+
+The supply current is met at every corner with 0.15 mA to spare. The gain
+misses by 3 to 12 dB; why it falls short of the start point is the subject of
+eggstack design notes (section Conversion gain against the start point). It
+is highest at slow, where the QVCO runs in the other mode. The phase error is
+met at tt and fast and reads 179.76 degrees at slow, where the run landed in
+the other mode. The IIP3 figures are step-limited (section Time step).
+
+In the 10 mismatch samples at tt the phase error reads 0.12, 0.27, 0.30,
+0.74, 1.94, 5.25 and 8.32 degrees in the seven samples that landed in the
+port table's mode, and 177.6 to 179.6 degrees in the three that landed in the
+other mode. In the worst in-mode sample (8.32 degrees) the LO itself is only
+2.2 degrees from quadrature, so most of the error comes from the mismatch of
+the two IF paths, whose poles sit near 4.5 MHz, not far above the 3 MHz IF.
+
+IIP3 against compression
+------------------------
+
+For a memoryless third-order nonlinearity the two-tone IIP3 lies 9.64 dB
+above the single-tone P1dB. ``eggstack.lobench.iip3_proof`` holds the two
+figures to that within 4 dB, because fifth-order terms and the clipping of
+the IF loads move real circuits by a few dB either way, while a 10 dB slip,
+or a fundamental and an IM3 product taken for each other, lies well outside.
+On a synthetic memoryless cubic the whole chain (records, fits, IIP3 and
+P1dB) gives 9.45 dB, within 0.3 dB of 9.64 (``tests/test_lobench.py``).
+
+On the cell the comparison fails, as a listed miss in
+``tests/test_after_signoff.py``. P1dB comes from the gain of single tones,
+which the held step reads within 0.1 dB (section Time step), but the 20 ps
+IIP3 is step-limited. At tt the signoff run reads IIP3 -33.6 dBm against
+P1dB -32.5 dBm, so IIP3 - P1dB = -1.1 dB instead of 9.64. At slow it is
++2.3 dB and at fast -4.5 dB.
+
+Run cost
+--------
+
+The figures below are the CPU time of single runs as ``eggstack.spice.run``
+reports it, taken from the runs of 2026-12-20 named in section Time step,
+with eight to ten ngspice runs sharing the machine's 8 cores. That machine
+read 87 core-seconds for a tuning run at tt that read 25 to 29 in the
+benchmark run of 2026-12-20 05:05 UTC (Benches on the schematic, section Run
+cost), so its figures are about three times those of the earlier tables.
+
+.. list-table:: Cost of one run of the LO benches, 20 ps held
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time at tt
+     - Core-seconds per run
+   * - conversion
+     - about 1.35 us (trim 0.52 us, RF settling 0.1 us, record 0.67 us)
+     - 165 to 167
+   * - twotone
+     - about 1.7 us (record 1 us)
+     - 204
+   * - compression
+     - about 3.2 us (six steps of 0.47 us)
+     - 397
+
+signoff's spec runs of these benches are 13 conversion runs (three corners
+and ten samples), three two-tone runs and three compression runs, about
+4,000 core-seconds on that machine, against the 1,500 the plan set for them.
+With the match, tuning and start-up runs (about 1,300 core-seconds on that
+machine) the spec runs come to about 5,300, against 2,500 for all spec
+benches on the schematic. The plan's budget cannot be met at the present
+forms on that machine, and the forms are already short: the conversion record
+is two IF periods, the two-tone record the 1 us that the plan fixes, and the
+compression steps 1.3 IF periods. The slow corner costs more, because its LO
+settles for 0.6 to 0.9 us before the trim can start.
