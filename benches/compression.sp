@@ -11,7 +11,7 @@ X1 VDD 0 RFP RFN IFIP IFIN IFQP IFQN VTUNE IREF VDDS qlmv
 
 * one tone from the 100 ohm differential source; AMP holds its differential
 * EMF, 0 V until the trim ends
-.param frf=1575.42e6 p0=-58 pstep=8 powers=6
+.param frf=1575.42e6 p0=-62 pstep=8 powers=7
 VAMP AMP 0 0
 BRP SP 0 V = v(AMP)/2*sin(2*pi*{frf}*time)
 BRN SN 0 V = -v(AMP)/2*sin(2*pi*{frf}*time)

@@ -26,10 +26,13 @@ gives the worst figure of each row at each corner from the last signoff run,
 written by ``python3 -m eggstack.spectable``. The LO benches behind the gain,
 phase, IIP3, P1dB and supply rows are described in LO benches on the
 schematic. On the schematic the cell meets s11, lo_low, lo_high, the
-start-up rows and supply_current, and misses the conversion gain by about
-8 to 11 dB and the IIP3 rows. The phase error is met wherever the QVCO lands
-in the mode of the port table and reads near 180 degrees where it lands in
-the other one.
+start-up rows and supply_current, and misses the conversion gain by 3 to
+12 dB. The IIP3 rows are missed at tt and slow at the two-tone bench's 20 ps
+step, which reads the IM3 products too high to settle them. The phase error
+is met at tt and fast and in five of the ten mismatch samples. It reads near
+180 degrees wherever the QVCO starts in its other quadrature mode (slow and
+three samples), and 5.2 and 8.3 degrees in two samples whose IF paths are
+mismatched.
 
 Conversion gain against the start point
 ---------------------------------------

@@ -40,8 +40,8 @@ switched on at the end of the trim (rf_on), and the record starts 100 ns
 later, once the IF pole near 4.5 MHz has settled. It covers two IF periods
 (667 ns) in the conversion bench and 1 us, one period of the 1 MHz tone
 spacing, in the two-tone bench. The conversion tone is -60 dBm and the two
-tones are -50 dBm each. The compression bench holds each of its six power
-steps, -58 to -18 dBm in 8 dB steps, for 1.3 IF periods plus 40 ns.
+tones are -50 dBm each. The compression bench holds each of its seven power
+steps, -62 to -14 dBm in 8 dB steps, for 1.3 IF periods plus 40 ns.
 
 Fit and figures
 ---------------
@@ -75,7 +75,7 @@ writes beside it (``BENCH.par``). It judges the LO first.
      - The RF pulls the LO further at every step, so each step is fitted at
        its own LO. An LO that steps by 600 kHz halfway through a step moves
        P1dB by under 0.05 dB. A strong tone can pull the LO off altogether
-       (by 6 MHz at slow and -26 dBm), so the sweep ends below the first step
+       (at slow and -22 dBm), so the sweep ends below the first step
        that fails, and P1dB must lie below that step.
 
 DC and the tones are then fitted by least squares at the frequencies that
@@ -113,8 +113,8 @@ bins. Each sample is weighted by the time it stands for and by a Hann window.
    * - compression
      - ``p1db_dbm``
      - the gain of each step, interpolated to 1 dB below the mean of the
-       first two steps, which must agree within 0.3 dB (the cell's gain at the
-       lowest steps scatters by up to 0.24 dB between runs)
+       first two steps, which must agree within 0.3 dB (the cell's gain falls
+       by 0.26 dB between the first two steps at slow)
    * - all
      - ``lo_trim_mhz``, ``lo_mhz``, ``lo_pull_khz``, ``lo_drift_khz``,
        ``lo_q_phase_deg``
@@ -369,16 +369,18 @@ run. The figures of these benches in the signoff run of 2026-12-20 11:01 UTC
      - -23.6 / -20.3
    * - p1db_dbm (stretch)
      - at least -42
-     - -32.5
-     - -39.3
-     - -19.1
+     - -32.3
+     - -39.0
+     - -20.5
 
 The p1db figures come from a run of the compression bench alone (``signoff
-sim signoff/qlmv.toml compression --schematic`` of 2026-12-20 11:28 UTC,
-commit 653283a with the sweep of -58 to -18 dBm and the small-signal spread of 0.3 dB that the next commit holds), because the signoff run
-above still swept from -54 dBm, where the gain at tt had already fallen
-0.23 dB, and gave no figure. At slow the LO is pulled off by 6 MHz at -18 dBm,
-so that sweep ends at -26 dBm, below which P1dB lies.
+sim signoff/qlmv.toml compression --schematic`` of 2026-12-20 11:37 UTC, on
+the benches of commit d0e7885 with the sweep of -62 to -14 dBm), because the
+signoff run above still swept from -54 dBm, where the gain at tt had already
+fallen 0.23 dB, and gave no figure. The gain falls gradually from the lowest
+step on (0.26 dB from -62 to -54 dBm at slow), so the small-signal reference
+is the mean of the first two steps. At slow the LO is pulled off at -22 dBm,
+so that sweep ends at -30 dBm, and P1dB lies below it.
 
 The supply current is met at every corner with 0.15 mA to spare. The gain
 misses by 3 to 12 dB; why it falls short of the start point is the subject of
@@ -409,8 +411,8 @@ On the cell the comparison fails, as a listed miss in
 ``tests/test_after_signoff.py``. P1dB comes from the gain of single tones,
 which the held step reads within 0.1 dB (section Time step), but the 20 ps
 IIP3 is step-limited. At tt the signoff run reads IIP3 -33.6 dBm against
-P1dB -32.5 dBm, so IIP3 - P1dB = -1.1 dB instead of 9.64. At slow it is
-+2.3 dB and at fast -4.5 dB.
+P1dB -32.3 dBm, so IIP3 - P1dB = -1.3 dB instead of 9.64. At slow it is
++2.1 dB and at fast -3.1 dB.
 
 Run cost
 --------
@@ -435,8 +437,8 @@ cost), so its figures are about three times those of the earlier tables.
      - about 1.7 us (record 1 us)
      - 204
    * - compression
-     - about 3.2 us (six steps of 0.47 us)
-     - 397
+     - about 3.8 us (seven steps of 0.47 us)
+     - 397 (six steps)
 
 signoff's spec runs of these benches are 13 conversion runs (three corners
 and ten samples), three two-tone runs and three compression runs, about

@@ -54,14 +54,21 @@ def measure(name, command):
     before = children_seconds()
     started = time.monotonic()
     try:
-        process = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        process = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise EggstackError(command[0], f"not found on PATH (benchmark step {name})") from None
     wall = time.monotonic() - started
     core = children_seconds() - before
-    if process.returncode != 0:
+    if process.returncode != 0 and not sim_missed_a_row(command, process):
         raise EggstackError(command[0], f"benchmark step {name!r} failed with exit code {process.returncode}")
     return core, wall
+
+
+def sim_missed_a_row(command, process):
+    """signoff sim exits 1 when a row is missed, which still measures the bench; it then ends as usual."""
+    lines = process.stdout.strip().splitlines()
+    return (command[:2] == ["signoff", "sim"] and process.returncode == 1 and bool(lines)
+            and lines[-1].startswith("Not a sign-off.") and any(" missed " in line for line in lines))
 
 
 def commit():

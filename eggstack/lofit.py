@@ -26,9 +26,9 @@ PEAK_MIN_V = 0.05
 PERIODS_MIN = 8
 
 # small-signal steps of a compression sweep
-# The cell's gain at the lowest steps scatters by up to 0.24 dB from run to run
-# at a 20 ps step (an IF of a few tenths of a mV), so the first two steps may
-# differ by 0.3 dB; the mean then sets P1dB within 0.15 dB.
+# The cell's gain falls gradually from the lowest steps on (0.26 dB from -62
+# to -54 dBm at slow), so the first two steps may differ by 0.3 dB; their mean
+# then sets the reference within 0.15 dB.
 SMALL_SIGNAL_STEPS = 2
 SMALL_SIGNAL_SPREAD_DB = 0.3
 

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from eggstack import benchmark, cli
@@ -44,3 +46,17 @@ def test_hand_with_a_missing_specification_fails_and_writes_nothing(tmp_path, ca
     error = capsys.readouterr().err
     assert "nothere.toml: file not found" in error
     assert not out.exists()
+
+
+def test_signoff_sim_that_misses_a_row_still_measures_the_bench():
+    done = subprocess.CompletedProcess(["signoff", "sim"], 1, stdout="row gain_i, missed on the schematic: 12 dB\n"
+                                                                   "Not a sign-off. Schematic of qlmv\n")
+    assert benchmark.sim_missed_a_row(["signoff", "sim", "x.toml", "conversion"], done)
+
+
+@pytest.mark.parametrize("command, stdout", [
+    (["signoff", "sim", "x.toml", "conversion"], "conversion tt: the run failed\n"),
+    (["signoff", "run", "x.toml"], "row gain_i, missed on the schematic\nNot a sign-off.\n"),
+])
+def test_other_failures_of_a_benchmark_step_are_errors(command, stdout):
+    assert not benchmark.sim_missed_a_row(command, subprocess.CompletedProcess(command, 1, stdout=stdout))
