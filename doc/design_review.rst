@@ -350,8 +350,8 @@ The fix is what the plan now says.
        tuning and 3 start-up runs come to 438 to 705 core-seconds. LO
        benches on the schematic (section Run cost) records one run of the
        conversion, two-tone and compression benches, measured on a machine
-       about three times slower: 165 to 204 core-seconds for the first two
-       and 397 for compression, at a 20 ps step held fixed. The same
+       about three times slower: 157 core-seconds for each of the first two
+       and 324 for compression at tt, at a 20 ps step held fixed. The same
        document (section Time step) holds their gain, phase and IM3 against
        runs at 10, 5 and 2.5 ps. The spec runs exceed the plan's 2,500
        core-seconds on that machine.

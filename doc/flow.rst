@@ -63,7 +63,9 @@ The conversion, two-tone and compression benches add 19 spec runs to the
 signoff run, about 4,000 core-seconds as measured on the machine of the
 session that built them (LO benches on the schematic, section Run cost).
 That machine was about three times slower than the one of the table above:
-it read 87 core-seconds for a tuning run and 521 s for pytest. On it, CI's
+it read 87 core-seconds for a tuning run at tt (a run of 2026-12-20 09:18
+UTC, commit 1e81a02) and 521 s for pytest without the after-signoff checks
+(10:37 UTC, commit 653283a). On it, CI's
 whole work comes to about 6,300 core-seconds, which a 2-core machine of
 that speed would finish in about 55 minutes, inside the hour but
 well past the plan's allocation of 3,600 core-seconds for the benches on the

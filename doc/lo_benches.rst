@@ -153,7 +153,7 @@ point instead, with the start-up device's kick, and there the QVCO lands in
 either mode. Which one it takes depends on small details of the start, and
 both are stable once reached.
 
-.. list-table:: Mode of the QVCO in runs of this session (lo_q_phase_deg, or q_lead_deg of a plain start)
+.. list-table:: Mode of the QVCO in runs of 2026-12-20 between 09:09 and 11:01 UTC (lo_q_phase_deg, or the lead of the Q tank in a plain start)
    :header-rows: 1
 
    * - Start
@@ -211,8 +211,8 @@ low. ``benches/lo_bench.inc`` therefore loosens the truncation-error control
 fall to tens of kHz.
 
 We compared the figures at tt against finer steps. The QVCO lands in either
-of its two modes from run to run (next section), and the modes differ in gain,
-so each comparison below is made within one mode.
+of its two modes from run to run (section The two QVCO modes), and the modes
+differ in gain, so figures can only be compared within one mode.
 
 .. list-table:: Conversion bench at tt against the time step (runs of 2026-12-20, commit 1359810 with the changes named)
    :header-rows: 1
@@ -254,8 +254,13 @@ so each comparison below is made within one mode.
      - +16
      - 568
 
-With the step held, the gain and the phase at 20 ps agree with the finer
-steps within 0.1 dB and 0.1 degree, which is far inside what the rows need.
+In the -90 mode the 10 ps and 5 ps runs agree within 0.06 dB and 0.06
+degree, while 20 ps with the step control on reads 0.6 dB low and 0.7 degree
+off. In the +90 mode, holding the step at 20 ps moves the gain by 0.1 dB and
+the phase error from 0.41 to 0.11 degree. No held 20 ps run landed in the
+-90 mode and no fine-step run in the +90 mode, so the held step is checked
+against the finer steps only through the size of these shifts, which are far
+inside what the gain and phase rows need.
 
 .. list-table:: Two-tone bench at tt against the time step (same runs)
    :header-rows: 1
@@ -315,12 +320,13 @@ steps within 0.1 dB and 0.1 degree, which is far inside what the rows need.
      - 65
      - 192
 
-The IM3 products have not converged with the step. With the step held they
-fall by 4 to 6 dB each time the step halves, from -32.7 dBc at 20 ps to
--48.3 dBc at 2.5 ps, and the LO's drift within the record falls with them.
-Gear-2 at 20 ps reads as the trapezoidal rule does. So most of what the
-20 ps bench reads as IM3 is numerical, and its IIP3 is a pessimistic bound,
-about 8 dB below the 2.5 ps run at tt. Where the cell's own IM3 lies we do
+The IM3 products have not converged with the step. In the -90 mode, with the
+step held, they fall by about 6 dB each time the step halves, from -36.6 dBc
+at 10 ps to -42.1 at 5 ps and -48.3 at 2.5 ps, and the LO's drift within the
+record falls with them. The held 20 ps run, in the other mode, reads
+-32.7 dBc, on the same trend, and Gear-2 at 20 ps reads as the trapezoidal
+rule does. So most of what the 20 ps bench reads as IM3 is numerical, and its
+IIP3 is a pessimistic bound, about 8 dB below the 2.5 ps run at tt. Where the cell's own IM3 lies we do
 not know yet, except that it is below -48 dBc at -50 dBm per tone, which
 puts IIP3 above -26 dBm at tt. The bench stays at 20 ps in CI because three
 two-tone runs at 5 ps would cost about 2,100 core-seconds and at 2.5 ps about
@@ -417,32 +423,35 @@ P1dB -32.3 dBm, so IIP3 - P1dB = -1.3 dB instead of 9.64. At slow it is
 Run cost
 --------
 
-The figures below are the CPU time of single runs as ``eggstack.spice.run``
-reports it, taken from the runs of 2026-12-20 named in section Time step,
-with eight to ten ngspice runs sharing the machine's 8 cores. That machine
-read 87 core-seconds for a tuning run at tt that read 25 to 29 in the
-benchmark run of 2026-12-20 05:05 UTC (Benches on the schematic, section Run
-cost), so its figures are about three times those of the earlier tables.
+The benchmark runs of 2026-12-20 11:41 UTC (commit d0e7885 with the changes
+of b9bfcf9) and 11:48 UTC (commit b9bfcf9) measured one signoff run of each
+bench at tt with ``python3 -m eggstack.benchmark``, while one to six other
+ngspice runs shared the machine's 8 cores. The single runs of section Time
+step read 165 to 204 core-seconds for the same decks with eight to ten runs
+sharing the machine. That machine read 87 core-seconds for a tuning run at tt
+that read 25 to 29 in the benchmark run of 2026-12-20 05:05 UTC (Benches on
+the schematic, section Run cost), so its figures are about three times those
+of the earlier tables.
 
-.. list-table:: Cost of one run of the LO benches, 20 ps held
+.. list-table:: Cost of one run of the LO benches at tt, 20 ps held (runs/benchmark.csv)
    :header-rows: 1
 
    * - Bench
-     - Simulated time at tt
+     - Simulated time
      - Core-seconds per run
    * - conversion
      - about 1.35 us (trim 0.52 us, RF settling 0.1 us, record 0.67 us)
-     - 165 to 167
+     - 156.8
    * - twotone
      - about 1.7 us (record 1 us)
-     - 204
+     - 156.8
    * - compression
-     - about 3.8 us (seven steps of 0.47 us)
-     - 397 (six steps)
+     - about 3.9 us (seven steps of 0.47 us)
+     - 324.1
 
 signoff's spec runs of these benches are 13 conversion runs (three corners
 and ten samples), three two-tone runs and three compression runs, about
-4,000 core-seconds on that machine, against the 1,500 the plan set for them.
+3,500 to 4,000 core-seconds on that machine, against the 1,500 the plan set for them.
 With the match, tuning and start-up runs (about 1,300 core-seconds on that
 machine) the spec runs come to about 5,300, against 2,500 for all spec
 benches on the schematic. The plan's budget cannot be met at the present
