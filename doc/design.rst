@@ -22,8 +22,9 @@ The specification on the schematic
 ----------------------------------
 
 Every row of the specification now has a bench, and ``doc/spec_table.rst``
-gives the worst figure of each row at each corner from the last signoff run,
-written by ``python3 -m eggstack.spectable``. The LO benches behind the gain,
+gives the worst figure of each row at each corner from the signoff run of CI
+on a clean clone (2026-12-20 11:55 UTC, commit 6948151), written by
+``python3 -m eggstack.spectable``. The LO benches behind the gain,
 phase, IIP3, P1dB and supply rows are described in LO benches on the
 schematic. On the schematic the cell meets s11, lo_low, lo_high, the
 start-up rows and supply_current, and misses the conversion gain by 3 to

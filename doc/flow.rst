@@ -69,7 +69,9 @@ UTC, commit 1e81a02) and 521 s for pytest without the after-signoff checks
 whole work comes to about 6,300 core-seconds, which a 2-core machine of
 that speed would finish in about 55 minutes, inside the hour but
 well past the plan's allocation of 3,600 core-seconds for the benches on the
-extracted cell.
+extracted cell. The run of ``.ci/run`` on a clean clone on 2026-12-20
+(commit 6948151, 8 cores, same machine) took 18 min 31 s of wall time and
+77 min 10 s of user time, about 4,700 core-seconds, less than that estimate.
 
 Sign-off
 --------
@@ -92,7 +94,8 @@ The conversion bench gives supply_current, gain_i, gain_q and phase_error at
 every corner and phase_error_mismatch in 10 mismatch samples at tt, the
 two-tone bench iip3_i and iip3_q, and the compression bench the stretch row
 p1db (LO benches on the schematic). ``doc/spec_table.rst`` holds every row at
-each corner from the last signoff run. The op bench is listed too, but no row
+each corner from the signoff run of CI on a clean clone (2026-12-20 11:55 UTC,
+commit 6948151). The op bench is listed too, but no row
 uses it, so signoff does not run it. After signoff run, ``make test`` runs the
 checks on its figures (``pytest -m after_signoff``): every LO row must have a
 figure at every corner and ten distinct mismatch samples, and two listed

@@ -336,9 +336,10 @@ stand open with this reason.
 Figures at every corner
 -----------------------
 
-``doc/spec_table.rst`` gives every row at each corner from the last signoff
-run. The figures of these benches in the signoff run of 2026-12-20 11:01 UTC
-(commit 653283a) are below.
+``doc/spec_table.rst`` gives every row at each corner from the signoff run
+of CI on a clean clone (2026-12-20 11:55 UTC, commit 6948151). The figures of
+these benches are below. They are the same in that run and in the signoff
+run of 2026-12-20 11:01 UTC (commit 653283a), except p1db.
 
 .. list-table:: LO bench figures on the schematic
    :header-rows: 1
@@ -379,14 +380,14 @@ run. The figures of these benches in the signoff run of 2026-12-20 11:01 UTC
      - -39.0
      - -20.5
 
-The p1db figures come from a run of the compression bench alone (``signoff
-sim signoff/qlmv.toml compression --schematic`` of 2026-12-20 11:37 UTC, on
-the benches of commit d0e7885 with the sweep of -62 to -14 dBm), because the
-signoff run above still swept from -54 dBm, where the gain at tt had already
-fallen 0.23 dB, and gave no figure. The gain falls gradually from the lowest
-step on (0.26 dB from -62 to -54 dBm at slow), so the small-signal reference
-is the mean of the first two steps. At slow the LO is pulled off at -22 dBm,
-so that sweep ends at -30 dBm, and P1dB lies below it.
+The p1db figures are those of the CI run and of a run of the compression
+bench alone (``signoff sim signoff/qlmv.toml compression --schematic`` of
+2026-12-20 11:37 UTC). The signoff run of 11:01 UTC still swept from -54 dBm,
+where the gain at tt had already fallen 0.23 dB, and gave no figure. The gain
+falls gradually from the lowest step on (0.26 dB from -62 to -54 dBm at
+slow), so the small-signal reference is the mean of the first two steps. At
+slow the LO is pulled off at -22 dBm, so that sweep ends at -30 dBm, and P1dB
+lies below it.
 
 The supply current is met at every corner with 0.15 mA to spare. The gain
 misses by 3 to 12 dB; why it falls short of the start point is the subject of

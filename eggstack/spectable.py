@@ -116,17 +116,22 @@ def make(values_path=VALUES, limits=LIMITS, run=None):
 
 
 def main(argv=None):
-    """python3 -m eggstack.spectable [OUT] [--run "NAME"]; NAME names the signoff run when it is not the tree's."""
+    """python3 -m eggstack.spectable [OUT] [--values CSV] [--run "NAME"].
+
+    --values reads another signoff run's table, such as a CI clone's, and --run
+    names that run when it is not the one of this tree.
+    """
     argv = list(sys.argv[1:] if argv is None else argv)
-    run = None
-    if "--run" in argv:
-        at = argv.index("--run")
-        if at + 1 >= len(argv):
-            print("eggstack.spectable: --run needs the run's name", file=sys.stderr)
-            return 2
-        run = argv[at + 1]
-        del argv[at:at + 2]
-    return fragment_main(lambda: make(run=run), argv, OUT)
+    options = {"--values": VALUES, "--run": None}
+    for option in options:
+        if option in argv:
+            at = argv.index(option)
+            if at + 1 >= len(argv):
+                print(f"eggstack.spectable: {option} needs a value", file=sys.stderr)
+                return 2
+            options[option] = argv[at + 1]
+            del argv[at:at + 2]
+    return fragment_main(lambda: make(values_path=options["--values"], run=options["--run"]), argv, OUT)
 
 
 if __name__ == "__main__":

@@ -57,3 +57,14 @@ def test_sampled_row_elsewhere_than_the_typical_corner_says_so(tmp_path):
     path = write_values(tmp_path / "values.csv", ["phase_error_mismatch,tt sample 1,0.12,deg,schematic"])
     text = spectable.table(spectable.read_values(path), CORNERS, rows, "run X")
     assert text.count("not run (samples at tt only)") == 2
+
+
+def test_command_line_reads_another_runs_values_and_names_it(tmp_path):
+    values = write_values(tmp_path / "values.csv", ["gain_i,tt,17.3,dB,schematic"])
+    out = tmp_path / "spec_table.rst"
+    assert spectable.main([str(out), "--values", str(values), "--run", "run Y"]) == 0
+    assert "from the values of the run Y" in out.read_text()
+
+
+def test_command_line_option_without_a_value_fails(tmp_path):
+    assert spectable.main([str(tmp_path / "spec_table.rst"), "--run"]) == 2
