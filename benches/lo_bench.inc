@@ -16,11 +16,11 @@ RQL IFQP IFQN 20k
 
 .ic v(x1.sucap)=0
 
-* Hold the step at h. With the step left to the truncation-error control,
-* ngspice cut it between about 10 and 20 ps as the IF envelope changed, and
-* the trapezoidal rule's frequency warp, about 5 MHz at 20 ps, then
-* frequency-modulated the LO by up to 2 MHz. A fixed warp is taken out by the
-* trim.
+* Hold the step at h. Left to the truncation-error control, ngspice rejected
+* and shortened about a third of the 20 ps steps as the IF envelope changed,
+* and since the trapezoidal rule's frequency warp (about 5 MHz at 20 ps)
+* follows the step, the LO was frequency-modulated by up to 2 MHz. A fixed
+* warp is taken out by the trim.
 .option trtol=50
 
 .param flo=1572.42e6 h=20p vstart=0.365 kvco=-1100e6 vmin=0 vmax=1.2 vjump=0.2

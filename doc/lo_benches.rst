@@ -201,9 +201,11 @@ Time step
 The plan lets these benches run at 20 ps because the trim takes out the
 trapezoidal rule's frequency warp along with every other LO error. That holds
 only while the step stays at 20 ps. Left to its truncation-error control,
-ngspice cut the step to between about 10 and 20 ps as the IF envelope
-changed, and since the warp is about 5 MHz at 20 ps and a quarter of that at
-10 ps, the LO was frequency-modulated by the signal. In the first two-tone runs
+ngspice rejected and shortened about a third of the 20 ps steps as the IF
+envelope changed (99,530 steps accepted and 36,872 rejected in 1.34 us of a
+conversion run at tt on 2026-12-20 09:19 UTC, where a held step takes
+67,000). The warp is about 5 MHz at 20 ps and a quarter of that at 10 ps, so
+the LO was frequency-modulated by the signal. In the first two-tone runs
 the LO moved by 0.9 MHz on average and by 0.68 MHz between the halves of the
 record, which put sidebands on the IM3 frequencies and read IIP3 10 dB too
 low. ``benches/lo_bench.inc`` therefore loosens the truncation-error control

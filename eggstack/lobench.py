@@ -29,10 +29,12 @@ TRIM_TOLERANCE_HZ = 200e3
 # most 4 degrees, which takes under 0.03 dB off its fitted amplitude. The RF
 # pulls the LO a little further at each power step of the compression bench,
 # so there each step is judged and fitted on its own; an LO that steps by
-# 600 kHz halfway through a step moves P1dB by under 0.05 dB. An IM3 product 40 dB
-# below its tone is more sensitive: an LO that steps by 2 kHz halfway through
-# the record moves it by 0.45 dB, and by 10 kHz by 2.1 dB. The two-tone record
-# therefore allows 100 kHz and prints its drift beside the IIP3 figures.
+# 600 kHz halfway through a step moves P1dB by under 0.05 dB. An IM3 product
+# 40 dB below its tone is far more sensitive: an LO that steps by 2 kHz halfway
+# through the record moves it by 0.45 dB, and by 10 kHz by 2.1 dB. The 20 ps
+# two-tone record reads 63 kHz at tt, so its limit of 100 kHz only catches a
+# trim that has not settled, and the bench prints the drift beside the IIP3
+# figures, which carry that uncertainty.
 CONVERSION_DRIFT_HZ = 300e3
 TWOTONE_DRIFT_HZ = 100e3
 COMPRESSION_DRIFT_HZ = 600e3
@@ -102,13 +104,16 @@ def _trimmed(path, trim, target_hz):
     return free_hz
 
 
+def _halves(path, part, drift_hz):
+    """The LO over a part of the record: its mean, and the drift between its halves, at most drift_hz."""
+    half = (part["time"][-1] - part["time"][0]) / 2
+    windows = lofit.lo_frequency(part["time"], part["lo"], half, source=path)
+    return lofit.lo_drift(windows, windows[0][1], None, source=path, drift_tolerance_hz=drift_hz)
+
+
 def _lo(path, trim, record, target_hz, drift_hz):
     """The LO of a record: its mean and the drift between its halves, with the trim judged before the RF."""
-    free_hz = _trimmed(path, trim, target_hz)
-    half = (record["time"][-1] - record["time"][0]) / 2
-    windows = lofit.lo_frequency(record["time"], record["lo"], half, source=path)
-    lo = lofit.lo_drift(windows, free_hz, None, source=path, drift_tolerance_hz=drift_hz)
-    return free_hz, lo
+    return _trimmed(path, trim, target_hz), _halves(path, record, drift_hz)
 
 
 def _lo_figures(path, record, free_hz, lo):
@@ -177,8 +182,8 @@ def twotone(folder):
     """iip3_i_dbm and iip3_q_dbm of one two-tone run, each the worse of its two IM3 products."""
     folder = Path(folder)
     par = folder / "twotone.par"
-    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz", "rf1_hz", "rf2_hz",
-                                   "p_in_dbm"])
+    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz",
+                                   "rf1_hz", "rf2_hz", "p_in_dbm"])
     path, trim, record = _record(folder, "twotone", settings)
     free_hz, lo = _lo(path, trim, record, settings["lo_target_hz"], TWOTONE_DRIFT_HZ)
     f1 = abs(settings["rf1_hz"] - lo.mean_hz)
@@ -225,7 +230,6 @@ def compression(folder):
         raise EggstackError(par, f"{steps} steps of {step_time:g} s do not fit in the record")
 
     free_hz = _trimmed(path, trim, settings["lo_target_hz"])
-    drift_hz = COMPRESSION_DRIFT_HZ
     rf_hz = settings["rf_hz"]
     gains, step_lo, stopped = [], [], None
     for k in range(steps):
@@ -233,10 +237,8 @@ def compression(folder):
         end = start + (k + 1) * step_time
         inside = (record["time"] >= begin) & (record["time"] <= end)
         window = {name: values[inside] for name, values in record.items()}
-        half = (window["time"][-1] - window["time"][0]) / 2
-        halves = lofit.lo_frequency(window["time"], window["lo"], half, source=path)
         try:
-            step_lo_hz = lofit.lo_drift(halves, free_hz, None, source=path, drift_tolerance_hz=drift_hz).mean_hz
+            step_lo_hz = _halves(path, window, COMPRESSION_DRIFT_HZ).mean_hz
         except EggstackError as error:
             # a strong tone can pull the LO off; the sweep ends below that step
             stopped = f"step {k} ({powers[k]:g} dBm): {error.cause}"
