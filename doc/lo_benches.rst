@@ -190,7 +190,7 @@ A run in the other mode reads a phase error near 180 degrees, which the
 phase_error rows count as a failure, and rightly so: nothing in the cell
 keeps it out of that mode. Within either mode the I and Q outputs lie within
 about 0.1 degree of quadrature at tt. The two modes also differ in gain
-(17.45 against 15.3 dB at tt) and in frequency at one VTUNE, so the LO rows
+(17.45 against 15.3 dB at tt, section Time step) and in frequency at one VTUNE, so the LO rows
 of the tuning bench, which starts from the DC point as well, are read in
 whichever mode its runs land in. Making one mode the only one, for example by
 a phase shift in the coupling path, is a change to the QVCO for the search.
@@ -419,7 +419,8 @@ P1dB) gives 9.45 dB, within 0.3 dB of 9.64 (``tests/test_lobench.py``).
 On the cell the comparison fails, as a listed miss in
 ``tests/test_after_signoff.py``. P1dB comes from the gain of single tones,
 which the held step reads within 0.1 dB (section Time step), but the 20 ps
-IIP3 is step-limited. At tt the signoff run reads IIP3 -33.6 dBm against
+IIP3 is step-limited. At tt the signoff run of CI on a clean clone (2026-12-20
+11:55 UTC, commit 6948151) reads IIP3 -33.6 dBm against
 P1dB -32.3 dBm, so IIP3 - P1dB = -1.3 dB instead of 9.64. At slow it is
 +2.1 dB and at fast -3.1 dB.
 
