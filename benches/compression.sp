@@ -64,6 +64,7 @@ if trimmed = 1
   echo "record_start = $&record_start" >> compression.par
   echo "record_stop = $&record_stop" >> compression.par
   echo "lo_target_hz = $&flo" >> compression.par
+  echo "inject_stop = $&tinj" >> compression.par
   echo "rf_hz = $&frf" >> compression.par
   echo "steps = $&powers" >> compression.par
   echo "step_time = $&tpower" >> compression.par

@@ -61,6 +61,7 @@ if trimmed = 1
   echo "record_start = $&record_start" >> conversion.par
   echo "record_stop = $&record_stop" >> conversion.par
   echo "lo_target_hz = $&flo" >> conversion.par
+  echo "inject_stop = $&tinj" >> conversion.par
   echo "rf_hz = $&frf" >> conversion.par
 end
 .endc

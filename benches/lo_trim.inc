@@ -1,11 +1,16 @@
 * LO trim shared by the conversion, twotone and compression benches. It starts
-* the transient to tstop and stops every twait. It ends with trimmed = 1, the
-* run stopped at tend and VTUNE at vnow, or with trimmed = -1 once tend passes
-* tcap.
+* the transient to tstop, writes the tank pairs up to tfirst to lo_start.txt
+* and stops every twait. It ends with trimmed = 1, the run stopped at tend and
+* VTUNE at vnow, or with trimmed = -1 once tend passes tcap.
 
 let tend = tfirst
 stop when time > $&tend
 tran $&h $&tstop 0 $&h
+
+* the tank pairs while the wrong-sense injection ran, for the post step
+let lo = v(x1.tpi) - v(x1.tni)
+let loq = v(x1.tpq) - v(x1.tnq)
+wrdata lo_start.txt lo loq
 let reading = 0
 let vnow = vstart
 let fprev = 0

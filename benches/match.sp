@@ -1,9 +1,10 @@
 QLMV input match by .sp and LNA noise figure by .noise
 * Two 50 ohm ports on RFP and RFN give the differential S11 in a 100 ohm system.
 * ngspice holds a port source's 50 ohm without noise, so the output noise at the
-* LNA drains is the circuit's own; the noise figure adds the 100 ohm source's
-* part, taken from an isolated 100 ohm resistor at the corner's temperature and
-* the differential transfer to the drains.
+* I channel's LNA drains is the circuit's own; the noise figure adds the 100 ohm
+* source's part, taken from an isolated 100 ohm resistor at the corner's
+* temperature and the differential transfer to those drains. Each channel has its
+* own LNA halves, so the figure is the one each channel sees.
 
 X1 VDD 0 RFP RFN IFIP IFIN IFQP IFQN VTUNE IREF VDDS qlmv
 
@@ -40,10 +41,10 @@ echo "s11_worst_db = $&s11w"
 echo "s11_worst_mhz = $&s11f"
 
 ac lin 1 1575.42e6 1575.42e6
-let h = v(x1.dp) - v(x1.dn)
+let h = v(x1.dpi) - v(x1.dni)
 let h2 = mag(h)*mag(h)
 set transfer = "$&h2"
-noise v(x1.dp, x1.dn) vp1 lin 1 1575.42e6 1575.42e6
+noise v(x1.dpi, x1.dni) vp1 lin 1 1575.42e6 1575.42e6
 let out2 = onoise_spectrum*onoise_spectrum
 set output = "$&out2"
 noise v(calo) vcal lin 1 1575.42e6 1575.42e6

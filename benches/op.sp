@@ -38,7 +38,7 @@ echo "vdds_ua = $&iddsu"
 
 * DC column
 let vtail = v(x1.xlna.t)
-let vlnad = v(x1.dp)
+let vlnad = v(x1.dpi)
 let vmix = v(x1.oip)
 let vtank = v(x1.tpi)
 let vifi = v(ifip)
@@ -65,9 +65,11 @@ let mb = vector(1)
 let mb[0] = (abs(@n.x1.xlna.xmb.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xmb.nsg13_lv_nmos[vdss]))*1e3
 let mb_least = vecmin(mb)
 echo "margin_mb_mv = $&mb_least"
-let lna = vector(2)
-let lna[0] = (abs(@n.x1.xlna.xm1.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm1.nsg13_lv_nmos[vdss]))*1e3
-let lna[1] = (abs(@n.x1.xlna.xm2.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm2.nsg13_lv_nmos[vdss]))*1e3
+let lna = vector(4)
+let lna[0] = (abs(@n.x1.xlna.xm1i.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm1i.nsg13_lv_nmos[vdss]))*1e3
+let lna[1] = (abs(@n.x1.xlna.xm1q.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm1q.nsg13_lv_nmos[vdss]))*1e3
+let lna[2] = (abs(@n.x1.xlna.xm2i.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm2i.nsg13_lv_nmos[vdss]))*1e3
+let lna[3] = (abs(@n.x1.xlna.xm2q.nsg13_lv_nmos[vds]) - abs(@n.x1.xlna.xm2q.nsg13_lv_nmos[vdss]))*1e3
 let lna_least = vecmin(lna)
 echo "margin_lna_mv = $&lna_least"
 let switch = vector(8)

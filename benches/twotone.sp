@@ -52,6 +52,7 @@ if trimmed = 1
   echo "record_start = $&record_start" >> twotone.par
   echo "record_stop = $&record_stop" >> twotone.par
   echo "lo_target_hz = $&flo" >> twotone.par
+  echo "inject_stop = $&tinj" >> twotone.par
   echo "rf1_hz = $&frf1" >> twotone.par
   echo "rf2_hz = $&frf2" >> twotone.par
   echo "p_in_dbm = $&p_in" >> twotone.par

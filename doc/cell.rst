@@ -35,10 +35,11 @@ the IF outputs are the supply-side ends of the coils (the A nodes).
      - one core transistor per tank node, its source on a mixer output
      - mixer outputs OIP, OIN, OQP, OQN
    * - Mixers
-     - switches from the mixer outputs to the LNA drains
-     - LNA drains DP, DN
+     - switches from the mixer outputs to the LNA drains of their own channel
+     - LNA drains DPI, DNI (I quad) and DPQ, DNQ (Q quad)
    * - LNA
-     - input pair, each with its degeneration coil Ls
+     - input pair, each side split into an I half and a Q half, with its
+       degeneration coil Ls
      - tail node T
    * - Tail
      - M_b from T to VSS
@@ -59,18 +60,20 @@ the IF outputs are the supply-side ends of the coils (the A nodes).
    * - qlmv_lna
      - XLNA
      - DC blocks at RFP and RFN, the gate coils Lg, the gate bias rppd from
-       VBL, the input pair with its Cex, the degeneration coils Ls to T, and
-       M_b with its gate on VBT
+       VBL, the input pair with its Cex, each side as an I half (drain DPI or
+       DNI) and a Q half (DPQ or DNQ) with common gate and source, the
+       degeneration coils Ls to T, and M_b with its gate on VBT
    * - qlmv_quad
      - XQUADI, XQUADQ
      - Four switches of one Gilbert quad. LOP is on the channel's tank node
-       TP and LON on TN, the sources are on DP and DN, and the drains on the
-       channel's two mixer outputs.
+       TP and LON on TN, the sources are on the channel's two LNA drains, and
+       the drains on the channel's two mixer outputs.
    * - qlmv_core
      - XCOREI, XCOREQ
      - The cross-coupled pair with the capacitor XCS between its sources,
        the two coupling PMOS with their gate couplers and gate bias rppd from
-       VCP, and the two core-gate couplers with their bias rppd from VBG
+       VCP, the two core-gate couplers with their bias rppd from VBG, and the
+       sense pair with its couplers, lag rppd and gate bias rppd from VBG
    * - tank
      - XTANKI, XTANKQ
      - The two coils, the varactor banks with their couplers and gate bias,
@@ -78,16 +81,43 @@ the IF outputs are the supply-side ends of the coils (the A nodes).
    * - qlmv_startup
      - XSTART
      - The injecting PMOS on TPI, the PMOS that charges the start-up
-       capacitor on SUCAP, the capacitor itself, and the held-off dummy on TPQ
+       capacitor on SUCAP, the capacitor itself, the held-off dummy on TPQ,
+       and the bias kick into VBL with its own charging PMOS and capacitor
    * - qlmv_ifload
      - XLOADI, XLOADQ
      - The PMOS loads of one channel, the load resistors from each IF output
        to the sense node CMS, and the CMFB amplifier with its output capacitor
 
-Both quads share the LNA drains, so each mixer receives half of the LNA's RF
-current. Within a core the capacitor XCS shorts the two sources at the LO, so
-the pair oscillates as an ordinary cross-coupled pair, while at the IF the two
-sources carry the two halves of the channel's IF current.
+Within a core the capacitor XCS shorts the two sources at the LO, so the pair
+oscillates as an ordinary cross-coupled pair, while at the IF the two sources
+carry the two halves of the channel's IF current.
+
+Split LNA drains
+----------------
+
+Each LNA device is split into an I half and a Q half with common gate and
+source and drains of their own, so the I quad switches the current of the I
+halves (DPI, DNI) and the Q quad that of the Q halves (DPQ, DNQ). Each quad
+still receives half of the LNA's RF current, and the split costs no current,
+input capacitance or noise, because the two halves of a side together are the
+device they replace.
+
+The split is there because of the switches. With their gates on the tank DC
+they sit near threshold, each conducts for more than half the LO cycle, and
+switches in triode conduct both ways. When the I and Q quads shared the LNA
+drains, an I switch and a Q switch on the same drain were on together for most
+of each quarter cycle and tied the four mixer outputs into a ring through the
+drains. The IF current then circulated in that ring instead of passing up
+through the cores. With split drains no I switch shares a drain with a Q
+switch, and the ring cannot form. Lowering the switch gates' DC instead would
+shorten each switch's conduction, but the switches also set the DC of the LNA
+drains, which would then fall below the LNA's saturation voltage at the slow
+corner (Design review findings, E1).
+
+The split also removes a coupling between the quads: the shared drains carried
+a voltage at twice the LO from both quads. That coupling had held the two cores
+in quadrature, and without it the cores lose quadrature at fast. The sense
+pair of section Rotation sense replaces it.
 
 Ports
 =====
@@ -129,13 +159,10 @@ For RF above the LO, the differential I output (IFIP - IFIN) leads the
 differential Q output (IFQP - IFQN) by 90 degrees. For RF below the LO the
 sequence reverses.
 
-The sequence comes from the coupling of the two cores. The coupling gates of
-XCOREI take TPQ and TNQ, while those of XCOREQ take TNI and TPI, and that one
-inversion makes the Q core's LO lead the I core's. The start-up bench reads the
-lead after a supply ramp from zero at every corner. In the signoff run of
-2026-12-20 04:44 UTC the Q core's differential tank voltage led the I core's by
-90.0 to 90.13 degrees, with the LO at 1381 to 1399 MHz at VTUNE 0.6 V (Benches
-on the schematic, section Figures at every corner).
+The sequence of the two cores is set by their sense pairs (section Rotation
+sense). The start-up bench reads the Q core's lead after a supply ramp from
+zero at every corner, and the trimmed LO benches read it after a start in the
+other sense (Benches on the schematic; LO benches on the schematic).
 
 The sign of the IF sequence then follows from the mixers' wiring. Both quads
 take LOP on their tank's P node, so with LO_I = cos(w_LO t) and
@@ -143,11 +170,51 @@ LO_Q = cos(w_LO t + theta_Q), an RF tone at w_RF gives IF_I = cos(w_IF t) and
 IF_Q = cos(w_IF t - theta_Q), with w_IF = w_RF - w_LO. The Q output therefore
 lags the I output by the LO's lead of 90 degrees.
 
-The start-up bench fails when the Q core's LO does not lead the I core's by
-90 degrees within 45, so a cell that starts in the other quadrature mode
-prints no start-up figure. It checks the LO of the two cores, not the IF
-outputs. The signed I/Q phase of the IF outputs waits for the conversion bench
-(plan:check:iq_sequence in ``signoff/pending``).
+Rotation sense
+--------------
+
+A quadrature oscillator can run with Q leading I by 90 degrees or lagging it,
+and only one sense is right: in the other the receiver takes the image band,
+which reads as a phase error near 180 degrees. The gate-modulated coupling
+cannot choose. Gate 1 of a core receives TN scaled by (1 + a CP) and gate 2
+receives TP scaled by (1 + a CN), so the product terms cancel in the
+differential drive and survive only as a common-mode signal at DC and twice
+the LO. A coupling at twice the LO locks I and Q in quadrature but holds
+either sense.
+
+The sense is set by a coupling at the LO frequency with a lag. Beside each core
+pair sits a sense pair of NMOS devices with its drains on the tank nodes and its
+sources on the core sources. Each sense gate is driven from the other core's
+tank through a cap_cmim and a series rppd, and biased from VBG through rppd.
+XMZ1 of the I core, whose drain is on TPI, takes TNQ; XMZ1 of the Q core takes
+TPI. In the port table's sense the Q tank leads the I tank by 90 degrees, and
+the lag of the RC puts part of the sense pair's current in phase with the
+core's own: the pair adds negative conductance. In the other sense the same
+part subtracts. The sense with the larger loop gain and amplitude wins, and the
+other dies away. The quadrature part of the same current moves the port
+table's sense up in frequency and the other down. The solver sizes the pair
+and its lag from the two senses' frequencies and amplitudes (Start point
+(eggstack hand), section Cores, coupling devices and sense pairs).
+
+The sense pair shares its tank side's current with the core, because both
+have their gates at VBG, their sources on the mixer output and their drains on
+the tank node. At the IF the two carry the channel's IF current together, and a
+sense gate moved by the other channel only moves current between two devices
+that share both drain and source. The GM-QVCO's PMOS coupling devices stay,
+and the sense pair only sets the sense.
+
+Every trimmed LO bench (conversion, twotone, compression) starts the cell in
+the wrong sense. Until 100 ns two current sources drive the I and Q tank pairs
+at the LO target with the Q pair lagging, and then release. The post step reads
+the Q tank's phase against the I tank's over the last 40 ns of that drive and
+fails unless it lies within 45 degrees of -90, so each figure shows that the
+cell left the wrong sense by itself. The start-up bench keeps its natural start
+from the supply ramp and fails when the Q core's LO does not lead the I core's
+by 90 degrees within 45. The conversion bench reads the signed phase of the IF
+outputs against the port table, so a cell that keeps the wrong sense reads near
+180 degrees and fails the phase_error row. Tests on ideal cells hold the
+injection's sequence, a quadrature source in each sense and a cell that keeps
+the wrong sense (``tests/test_benches.py``).
 
 Bias
 ====
@@ -174,14 +241,8 @@ counts this by characterising the replica with its source near VBT and the LNA
 device with its source at the tail node, and it sets the shift resistance for
 the planned tail node at tt. The tail node then sits slightly above TR, so M_b's
 drain is above its replica unit's and M_b carries a little more than the mirror
-ratio gives. In a scratch operating point (``benches/op.sp`` with the device
-currents added, run on 2026-12-20 at 04:10 UTC at commit e1f40fa at every
-corner, folder not kept), T was at 0.200 V and TR at 0.182 V at tt, and M_b
-carried 2.18 to 2.20 mA over the corners. In a second scratch deck at tt, M_b
-alone at the same gate voltage and at TR's drain voltage gave 106.0 times its
-replica unit's current. The replica, M_b, the LNA and the CMFB tails are the
-same at the present point. Of the bias, only the ladder below VCM has changed
-since, to move VCP from 0.40 to 0.25 V.
+ratio gives, which the DC point's supply current shows (section DC point at
+every corner).
 
 A ladder of four rppd from VDD to VSS gives the remaining bias voltages. VBG
 biases the core gates, VCM is the reference of the IF common mode, and VCP
@@ -201,17 +262,14 @@ when the common mode rises above VCM, which turns the PMOS loads down and brings
 the A nodes back. VC is tied to VDD by a cap_cmim, so at high frequency the
 PMOS loads see their gates follow their sources.
 
-The CMFB loop rings when the cell starts, which is a known weakness and an
-open design finding. A run of the start-up bench at slow with the bias nodes
-traced (a scratch run of 2026-12-20, folder not kept) shows it. Until VBT
-comes up, near 500 ns, the CMFB tails are off, VC sits near VDD and the IF
-loads are off. From 450 to about 900 ns the loop then rings at a period of
-about 100 ns before it settles, with VC between 0.65 and 0.76 V, the IF
-outputs between 0.75 and 1.06 V and the supply current between 0.9 and
-2.8 mA. By estimate the loop has two poles, at the amplifier's output with
-its 2 pF and at the A nodes with their 22 pF, and a loop gain near 2,000,
-which leaves it poorly damped. The ringing takes up much of the start-up time
-at slow (Benches on the schematic, section Start-up at the slow corner).
+The CMFB loop rings when the cell starts. Until VBT comes up the CMFB tails are
+off, VC sits near VDD and the IF loads are off, so no current flows through the
+column. Once VBT is up the loop settles over a few of its periods. By estimate
+the loop has two poles, at the amplifier's output with its 2 pF and at the A
+nodes with their 22 pF, and a high loop gain, which leaves it poorly damped. The
+bias kick of section Start-up circuit brings VBT up early, so the ringing is
+over sooner; the loop itself is as it was, and damping it is an open design
+item.
 
 QVCO core
 =========
@@ -230,13 +288,10 @@ the on-resistance in series with the gate, which is how the two cores lock in
 quadrature. The coupling strength is set by VCP and the PMOS width rather than
 by the LO swing.
 
-VCP sits at 0.25 V, which turns the coupling PMOS further on than the 0.40 V
-of commit e1f40fa and puts less resistance in series with the core gates.
-Once the coil model took the slow corner's sheet, the point of that commit
-stopped oscillating at slow as VTUNE rose. With VCP at 0.25 V and the same
-34 um coupling PMOS the cell oscillates at every corner and lscale (Start
-point (eggstack hand), section Cores and coupling devices). The design point
-has 70 um cores and 34 um coupling PMOS.
+VCP sits at 0.25 V, which turns the coupling PMOS well on and puts little
+resistance in series with the core gates. The solver sizes the cores, the
+coupling PMOS and the sense pairs together (Start point (eggstack hand),
+section Cores, coupling devices and sense pairs).
 
 Start-up circuit
 ----------------
@@ -252,6 +307,19 @@ VDDS and IREF from zero, and SUCAP, which lags VDDS, kicks the tank during the
 ramp. A dummy of XMS2 with its gate on VDDS is held off and loads TPQ the same
 way, so both cores see the same capacitance from the start-up circuit.
 
+The column cannot carry current until VBT is up, and IREF alone charges VBL and
+VBT, with the LNA gates' DC blocks and the bias decoupling behind them. In
+start-up runs at slow with the bias nodes traced (scratch runs, not kept), VBT
+came up late, and the QVCO kick came and went while the cores still carried no
+current, so the LO grew from the balance point once the column had settled. A
+bias kick therefore joins the
+start-up circuit: a PMOS from VDDS into VBL whose gate sits on a second
+capacitor node, SUB, charged like SUCAP by its own long PMOS. While SUB is low
+the kick charges VBL, and through the replica VBT, and once SUB has charged it
+is off. SUB is a node of its own so that the LO benches, which set SUCAP to 0 V
+at their start, leave the bias at its DC point. At the DC point SUB is at VDDS,
+and both kick devices draw only leakage from VDDS.
+
 DC point at every corner
 ========================
 
@@ -264,32 +332,10 @@ IF pair in turn from 1 kHz to 30 MHz. ``python3 -m eggstack.dcpoint``
 (``make dc-point``) runs it at every corner beside the solver's prediction and
 writes the table below.
 
-The bench agrees with the prediction to within 13 mV on every node voltage.
-The tank nodes sit 11 to 13 mV below the planned VCM. The run that made the
-table (2026-12-20 04:58 UTC, commit ab18eee with changes) prints VCM and the A
-nodes besides, and shows where this comes from. The ladder's VCM is 6 to 8 mV
-low, the A nodes settle less than 1 mV below VCM, and the coil's DC resistance
-drops 2 to 7 mV more, most at slow and least at fast, where the coil's sheet
-and temperature are highest and lowest. The switches, whose gates sit on the
-tank nodes and which carry the higher current described below, drop 3 to
-7 mV more than predicted, and the mixer outputs are 2 to 7 mV low, so the LNA
-drains are 8 to 10 mV low. The LNA pair therefore keeps 8 to 14 mV less margin
-than predicted (60 mV at slow against the rule of 50 mV), while the IF loads
-keep 4 to 7 mV more. M_b's margin is within 4 mV of the prediction at every
-corner.
-
-The supply current is 2.31 to 2.32 mA against the 2.24 mA predicted. In the
-scratch operating point named in section Bias, M_b carried 2.8 to 3.7 % more
-than IREF times the mirror ratio, and each CMFB tail carried 33.6 to 35.0 uA
-against the 30.1 uA predicted. The amplifier's tail node sits at 0.54 to
-0.57 V, above the 0.46 V at which the solver sweeps the tail, and in the
-second scratch deck of section Bias the same device at tt, at the same gate
-voltage, carried 31.1 uA with its drain at 0.46 V.
-
-The real part of the IF impedance stays positive at every corner, so the cores
-do not latch at the IF. Its least value per side (36 to 49 ohm) is 13 to
-21 ohm above the prediction. In the scratch operating point of section Bias it
-lies at 30 MHz, the top of the sweep, at every corner, where the predicted
-least value lies too.
+The table below sets the bench beside the prediction. The supply current
+includes IREF, the ladder, the CMFB tails and the current that M_b carries
+above its mirror ratio. The switches are meant to sit in triode at the DC point,
+so their margin is negative, and the least real part of the IF impedance must
+stay positive, which shows that the cores do not latch at the IF.
 
 .. include:: dc_point.rst

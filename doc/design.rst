@@ -128,9 +128,9 @@ Each part of the cell gets a document of its own as it is built.
        what stands open
    * - The QLMV cell
      - doc/cell.rst
-     - The whole-cell schematic, its subcircuits, ports and I/Q sequence, the
-       bias, IF loads, QVCO core and start-up circuit, and the DC point at
-       every corner against the prediction
+     - The whole-cell schematic, its subcircuits, ports, split LNA drains and
+       rotation sense, the bias, IF loads, QVCO core and start-up circuit, and
+       the DC point at every corner against the prediction
    * - Start point (eggstack hand)
      - doc/hand.rst
      - How the start-point solver characterises the devices and sizes the
@@ -145,7 +145,7 @@ Each part of the cell gets a document of its own as it is built.
    * - LO benches on the schematic
      - doc/lo_benches.rst
      - The conversion, two-tone and compression benches, their LO trim, the
-       fit of their records, the two QVCO modes, the time step and the run
+       wrong-sense start, the fit of their records, the time step and the run
        cost
    * - Specification table on the schematic
      - doc/spec_table.rst

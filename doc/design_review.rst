@@ -233,20 +233,19 @@ that carries it.
      - Two cores coupled with one inversion have two quadrature modes, and the
        plan never fixes whether I leads or lags Q. A phase figure read as
        ||phase| - 90| passes both modes.
-     - Holds for the cell as built. The QVCO runs in either mode, and which
-       one a run lands in depends on small details of its start: the start
-       point's VTUNE, the time step, the corner and the mismatch sample.
-     - The cell's port table states which IF output leads for RF above LO
-       (The QLMV cell, section Ports). The start-up bench fails when the Q
-       core's LO does not lead the I core's by 90 degrees within 45, and it
-       read 90.0 to 90.13 degrees at every corner after its supply ramp. The
-       conversion bench reads the signed phase of the IF outputs against the
-       port table (``phase_error_deg``), so a run in the other mode reads
-       near 180 degrees and fails the phase_error row, and it prints the
-       phase of the Q tank against the I tank (``lo_q_phase_deg``) beside it.
-       Runs of the same bench landed in both modes (LO benches on the
-       schematic, section The two QVCO modes). Making one mode the only one is
-       a change to the QVCO that waits for the search.
+     - Held for the first whole schematic, whose QVCO ran in either sense
+       depending on small details of its start (the corner, VTUNE, the time
+       step and the mismatch sample). Fixed by a sense pair in each core.
+     - The cell's port table states which IF output leads for RF above LO,
+       and a sense pair in each core makes that sense the only one that
+       lasts (The QLMV cell, sections Ports and Rotation sense). Every
+       trimmed LO bench starts the cell in the other sense and its post step
+       fails unless that start took, the conversion bench reads the signed
+       phase of the IF outputs against the port table, so a run that keeps
+       the other sense fails the phase_error row at every corner and in every
+       mismatch sample, and the start-up bench fails when the Q core's LO
+       does not lead the I core's after its supply ramp. Tests on ideal cells
+       hold each of these (``tests/test_benches.py``, ``tests/test_lobench.py``).
    * - S3
      - With the LO trimmed by interpolation and a fixed 1 us FFT, a 100 kHz
        trim error leaks the negative-frequency image into the 3 MHz bin and
@@ -391,3 +390,128 @@ The fix is what the plan now says.
        sections Switches and Tank). The design point has 145 um switches, and
        the fixed load per tank side is 465 to 529 fF over the corners (Start
        point (eggstack hand), section Start point).
+
+Reviews of the plan after the first whole schematic
+---------------------------------------------------
+
+The first whole schematic missed three binding rows, and scratch probes traced
+them to the switches' ring on the shared LNA drains, the QVCO's two senses and
+the LO's phase modulation by the RF. The plan was changed for each, and two
+further readings of the changed plan, by hand calculation, gave the findings
+below. The fix is what the plan now says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by
+   * - E1
+     - No switch gate bias both closes the DC column at slow and keeps the
+       switches out of triode at fast. With the switch gates 0.2 V below the
+       tank, the LNA drains fall to 0.25 to 0.29 V and the LNA keeps 0.06 to
+       0.08 V of vds against 0.14 to 0.17 V of vdsat; the LNA's 50 mV rule
+       at slow needs the gates near the tank DC, where the quads form the
+       ring.
+     - blocker
+     - Each LNA device is split into an I half and a Q half with their own
+       drains, so no I switch shares a drain with a Q switch. The switch gate
+       bias stays a solver choice within the column's rules.
+     - The split drains are in qlmv_lna (The QLMV cell, section Split LNA
+       drains). ``benches/op.sp`` prints the LNA's margin at every corner
+       against its rule (The QLMV cell, section DC point at every corner).
+       The ring model of the overlap of one pair's switches is not built; it
+       waits for plan:proof:gain_hand.
+   * - E2
+     - A floor of 2 to 3 mrad of LO phase wander is -60 to -56.5 dBc, so a
+       rule that withholds every IM3 product within 10 dB of it prints no
+       figure for any IIP3 above about -25 dBm, good ones included.
+     - blocker
+     - Where a product lies within 10 dB of the floor, the two-tone bench
+       prints a lower bound from the sum of product and floor, marked as a
+       bound, which meets the row when it lies above -32 dBm.
+     - Not built. It waits for the two-tone bench's floor measurement
+       (plan:check:im3_floor).
+   * - E3
+     - The evidence that the RF pushes the LO rests on one 20 ps run; runs in
+       one sense read -36.6, -42.1 and -48.3 dBc at 10, 5 and 2.5 ps.
+     - major
+     - The IIP3 work starts by measuring the LO's phase modulation at 1 MHz
+       with the RF off and on, in one sense, at 20, 10 and 5 ps.
+     - Not built (plan:check:im3_floor). The wrong-sense start of section
+       Rotation sense of The QLMV cell gives those runs one sense.
+   * - E4
+     - Start-up at slow had 4 ns left, and a sense pair that takes 18 to 22 %
+       of each core's current lowers the slow corner's loop gain further.
+     - major
+     - Buy start-up time at its cause before the pair goes in, and hold
+       settle_ns at slow with the pair in place.
+     - The bias kick brings VBT up early, and the solver widens the cores
+       until its loop gain at slow reaches its rule with the pair in place
+       (The QLMV cell, section Start-up circuit; Start point (eggstack hand),
+       section Cores, coupling devices and sense pairs). The start-up bench
+       judges startup_time at every corner on the cell with the pair, in
+       signoff's run (Specification on the schematic).
+   * - E5
+     - The tank's merged extraction cost 2.4 to 3.0 times its schematic, so
+       the planned allocation on an extracted cell needs 6,500 to 8,100
+       core-seconds for what costs 2,700 on the schematic.
+     - blocker
+     - The schematic forms are cut further before the layout arrives,
+       keeping every corner, sample and row; the first extracted run of each
+       bench form is measured before the table is fixed.
+     - Not built. It waits for the LO benches' shorter forms and the
+       whole-cell extraction (plan:step:layout).
+   * - G1
+     - A move that adds gain can fail lo_low: 125 um switches on a 12.7 pF
+       bypass read 1526.3 MHz at fast, lscale 0.9, against 1525.25 MHz, and
+       the moves' table printed no tuning beside the gain.
+     - major
+     - Every move is judged with every row printed beside it, tuning at
+       every corner and lscale included.
+     - signoff's run prints every row at every corner and lscale beside the
+       others (Specification on the schematic). The gain moves of the next
+       issue are judged the same way.
+   * - G2
+     - With the sense pair the LO dies at slow, lscale 0.9, VTUNE 1.1 and
+       1.2 V, where the loop gain is gm times Rp; fixed capacitance changes
+       neither.
+     - major
+     - The solver prints the tank's Rp where the loop gain is least and names
+       the lever; a scratch run shows the cure before the search.
+     - The solver's report gives the tank's loss by part at the slow
+       corner's least loop gain and names the coil as the lever (Start
+       point (eggstack hand)). The tank coil was widened from 10 to 12 um at
+       the same inductance, the widest that keeps the coil's no-fill area
+       inside the kit's limit, and the cores were widened with the pair in
+       place (QVCO tank; Start point (eggstack hand), section Cores, coupling
+       devices and sense pairs). The tuning bench judges lo_low at slow,
+       lscale 0.9, and prints no range unless every point oscillates.
+   * - G3
+     - The RF's rectified DC term steps the LO's mean when the RF turns on,
+       and its slow settling puts -32 to -34 dBc into the IM3 bins, which an
+       RF-off twin never sees.
+     - major
+     - The RF-on LO phase is fitted as the beat and its harmonics plus a slow
+       term, and the figure is withheld when the slow term's sidebands lie
+       less than 10 dB below the product.
+     - Not built (plan:check:im3_floor).
+   * - G4
+     - Push paths measured one node at a time can count one ripple twice or
+       hide each other when in antiphase.
+     - major
+     - The paths are kept as phasors, tied nodes count as one, and the sum
+       must match the measured push.
+     - Not built; it waits for the IIP3 work on the push path.
+   * - G5
+     - A Dask worker runs tasks in threads, so a run folder per worker is
+       shared, a remote worker may hold other tools or models, and Optuna
+       does not promise a reproducible distributed study.
+     - major
+     - Run folders are keyed by candidate, corner and sample, tool and model
+       hashes are recorded with each result, seeds derive from the search
+       seed, and a distributed TPE run is recorded as such.
+     - Not built (plan:step:size).

@@ -111,7 +111,7 @@ degeneration coils and requires spec:s11/schematic to fail. The match bench
 keeps the worst S11 under -10 dB at every corner with the fault, as the start
 point predicted, so the fault is a listed miss (Design review findings, D4),
 and it stands under qlmv:faults:ls_halved in ``signoff/pending``. The fault ``tests/faults/mixer_pair.patch`` cuts the I mixer's switching
-pair on the drain DP to the minimum width, and ``tests/test_faults.py`` checks
+pair on the drain DPI to the minimum width, and ``tests/test_faults.py`` checks
 that it applies and changes that pair alone. Its two [[fault]] entries, which
 would require spec:gain_i/schematic and spec:phase_error/schematic to fail,
 are not in ``signoff/qlmv.toml`` yet: gain_i fails at every corner without the

@@ -128,11 +128,16 @@ Sizing rules
 LNA
 ~~~
 
-The LNA has one finger per reference current. Each device carries half the
-tail budget, so it has 2.10 mA / 2 / 20 uA, rounded, or 53 fingers. The mirror
-ratio is then 106 and the tail current 2.12 mA. The width is found at tt for a
-gm/Id of 15 /V within the search bounds, and divided into the 53 fingers on a
-0.01 um grid. The design point has fingers of 3.25 um, 172.25 um per device.
+The LNA has one finger per reference current. Each side of the pair is an I
+half and a Q half with common gate and source and drains of their own (The
+QLMV cell, section Split LNA drains), and each half carries a quarter of the
+tail budget: 2.16 mA / 4 / 20 uA, rounded, or 27 fingers. The mirror ratio is
+then 108 and the tail current 2.16 mA. The width of one side is found at tt for
+a gm/Id of 15 /V within the search bounds, and divided into its 54 fingers on a
+0.01 um grid. The device unit that the solver characterises is one half, so the
+overlap capacitance that the kit's model adds per device is counted once per
+half. The two halves of a side see equal drains, so the match model treats them
+as one device whose drain carries the four switch sources of both quads.
 
 Switches
 ~~~~~~~~
@@ -230,12 +235,15 @@ side then brings the IF load at tt to the 2 kohm per side of the [hand] table
 20 kohm across counted in parallel. The design point has 320 um loads and
 5.22 kohm resistors.
 
-Cores and coupling devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cores, coupling devices and sense pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each core device carries a quarter of the tail current. Its width is the one
-that gives a gm/Id of 13.8 /V at tt (core_gm_over_id), on the 5 um grid within
-the search bounds. The parts around the core follow from that width.
+Each tank side carries a quarter of the tail current, which its core device
+and its sense device share in proportion to their widths, because both have
+their gates at VBG, their sources on the same mixer output and their drains on
+the same tank node. The core's least width is the one that gives a gm/Id of
+13.8 /V at tt (core_gm_over_id), on the 5 um grid within the search bounds.
+The parts around a core follow from its width.
 
 * The gate coupler is 5 times the core's gate capacitance, and the gate bias
   rppd puts the high-pass corner of coupler and gate at 150 MHz.
@@ -243,56 +251,55 @@ the search bounds. The parts around the core follow from that width.
   gives it an on-resistance of 0.17 times the core gate's reactance at the LO
   (coupling_ratio), taken at the slow corner, where the on-resistance is
   greatest. Its own gate coupler is 5 times its gate capacitance, with 20 kohm
-  of bias from VCP (coupling_coupler_ratio and coupling_gate_bias_kohm in the
-  [hand] table).
+  of bias from VCP (coupling_coupler_ratio and coupling_gate_bias_kohm).
 * The capacitor between the two sources of a core has a reactance of a fifth
-  of 1/gm at the LO.
+  of 1/gm of core and sense device together at the LO.
 
-The solver then reports the small-signal loop gain at the slow corner. It is
-the slow corner's gm times the tank's least parallel resistance per side, at
-lscale 0.9, 1 and 1.1 and at VTUNE 0 and 1.2 V, times the coupler's division
-against the gate. The parallel resistance counts the coil with the A node in
-series, at the slow corner's temperature and its sheet of 14.5 mohm/sq
-(Inductor model, section Sheet corners), the varactor path with its bias
-resistor, and the core's gate path through the coupling PMOS, coupler and bias
-rppd. A loop gain below 1.2 (core_loop_gain) is noted in the report, but it
-sizes nothing.
+The sense pair's coupler is 20 times its gate capacitance
+(sense_coupler_ratio), its gate bias is 20 kohm from VBG
+(sense_gate_bias_kohm), and its lag resistor is solved so that the gate lags
+the other core's tank node by 30 degrees at the LO (sense_lag_deg), with the
+bias resistor counted.
 
-The design point has 70 um cores (14 fingers) with 0.41 pF gate couplers and
-2.16 kohm of gate bias, 34 um coupling PMOS (7 fingers) and a 3.7 pF source
-capacitor. The loop gain at slow is 1.44 against a tank of 248 ohm per side.
+The solver models each tank side with the two rotation senses
+(``eggstack/qvco.py``). In the port table's sense the other core's tank runs
+90 degrees ahead, so the sense pair's current, lagged by the RC, adds to the
+core's negative conductance. In the other sense it subtracts. For each sense
+and each corner, at VTUNE 0 and 1.2 V, the model gives two pairs of figures:
 
-These rules replace those of commit e1f40fa, which took the least core width
-whose loop gain at slow reached 1.8, sized the coupling PMOS at tt with VCP at
-0.40 V and a ratio of 0.3, and read every coil on the typical sheet. Once the
-coil model had its sheet corners, the tank coil's Q at slow was 5.4 against
-8.3 at tt, and the point of commit e1f40fa stopped oscillating at slow as
-VTUNE rose. The tuning bench read differential peaks of 2.5 mV at VTUNE 1.1 V
-and 0.5 mV at 1.2 V (slow, lscale 1.0). A small-signal .ac of the I tank with
-the core active read a real part of +3.3 kohm at its zero of reactance at
-slow, where tt and fast read -1.9 and -0.76 kohm. These were scratch runs of
-2026-12-20 on the design point of commit e1f40fa with the coil corners in the
-model, and their folders are not kept.
+* small signal at the DC point: the frequency where the side's net
+  susceptance crosses zero, and its net conductance there, with the core's and
+  the sense pair's transconductance through their gate paths, the coil with
+  the A node in series and its oxide and substrate, the varactor path, the
+  fixed load and the output conductance of both devices;
+* fully switching: each device's drain current as a square wave of twice its
+  share, whose fundamental 4 I / pi takes the phase of its gate, and the
+  frequency where the tank's admittance takes the phase of that current, with
+  the differential amplitude there.
 
-With the slow coil in the model, the old loop-gain rule asked for 200 um
-cores. Cores that wide pull the LO band down by about 10 %, and a scratch run
-at tt, lscale 1.1, read 1525 MHz at VTUNE 0, below the lo_high row. We then
-ran the tuning bench at slow (10 ps, three points, scratch runs of 2026-12-20)
-on variants of the old point. Doubling the cores' gate bias resistor or their
-gate coupler made start-up worse. A wider coupling PMOS helped, but not
-steadily. Twice the width oscillated at lscale 1.0, and three times did not.
-Lowering VCP from 0.40 to 0.25 V with the coupling PMOS at 34 um oscillated at
-every corner and at lscale 0.9 and 1.1, with a least differential peak of
-0.23 V (slow, lscale 0.9, VTUNE 1.1 V). At 0.15 V the peak at lscale 0.9 fell
-to 0.07 V. The rules above keep VCP at 0.25 V, and the ratio of 0.17 at slow
-gives back the 34 um of those runs.
+The sense pair is the least width on the 5 um grid whose port-table sense has
+at least 1.3 times the amplitude of the other sense at every corner and both
+VTUNE ends (sense_amplitude_ratio). The rule comes from wrong-sense starts on
+the schematic: with 70 um cores and a 3 kohm lag, 12.5 um pairs stayed in the
+wrong sense at fast and 15 um pairs left it, where the model's ratio at fast is
+1.19 and 1.23. A pair two thirds of the chosen width still left the wrong sense
+at fast in the same bench, so the rule keeps about that margin.
 
-The loop gain is now only reported, because the solver's model did not
-predict start-up at slow. The point of commit e1f40fa reported 1.80, on the
-typical sheet, and did not oscillate at slow once the coil corner was in. The
-present point reports 1.44 and oscillates at every corner and lscale. The
-tuning and start-up benches are the judge of start-up (Benches on the
-schematic).
+The core is then widened in 5 um steps, the sense pair chosen again each time,
+until the least small-signal loop gain at slow, over every lscale and VTUNE 0
+and 1.2 V, reaches 1.22 (core_loop_gain). The loop gain is the negative
+conductance of core and sense pair in the port table's sense over the tank's
+conductance. The report prints that tank's parallel resistance and its loss by
+part at the place of the least loop gain, and names the largest part as the
+lever. The coil takes about 70 % of the loss there and is the lever. More fixed
+capacitance does not help, because the loop gain at a given frequency is gm
+times Rp, and Rp is set by the coil and the losses beside it.
+
+The model's loop gain reads high. Against ``benches/modes.sp`` at tt its net
+conductance lies about 0.8 mS per side below the bench's, while its split
+between the two senses agrees within 10 % (section Check against ngspice). The
+rule of 1.22 is set with that offset in view, so that the modes bench's loop
+gain at slow stays above 1.
 
 Tank
 ~~~~
@@ -339,7 +346,8 @@ node has 2 pF to VSS.
 
 The start-up circuit has fixed sizes. The injecting PMOS and its dummy are
 w 2 um, l 0.13 um, the charging PMOS is w 0.5 um, l 4 um, and the capacitor on
-SUCAP is 1 pF.
+SUCAP is 1 pF. The bias kick is a PMOS of w 0.5 um, l 0.13 um with its own
+charging PMOS and 1 pF capacitor of the same sizes.
 
 Predictions
 -----------

@@ -19,7 +19,9 @@ The trim and the circuit around the cell are shared, in
 ``benches/lo_trim.inc`` and ``benches/lo_bench.inc``. Each bench is one
 transient whose step is held at 20 ps (section Time step), started from the
 DC point with the start-up node SUCAP set to 0 V, so the start-up device
-kicks the QVCO at t = 0. From 160 ns on, the run stops every 60 ns and reads the LO from the
+kicks the QVCO at t = 0, and with the QVCO driven in the wrong sense until
+100 ns (section Wrong-sense start). From 160 ns on, the run stops every 60 ns
+and reads the LO from the
 rising zero crossings of the I tank, v(x1.tpi) - v(x1.tni), over the last
 60 ns. Once two readings at one VTUNE agree within 100 kHz (or within a tenth
 of their distance from the target while that is large), VTUNE takes a secant
@@ -141,59 +143,31 @@ sample keeps its mismatch throughout. The after-signoff check
 ``tests/test_after_signoff.py`` requires ten figures that all differ, so a
 seed that failed to reach the samples would show.
 
-The two QVCO modes
-------------------
+Wrong-sense start
+-----------------
 
-The two cores are coupled with one inversion, so the QVCO has two quadrature
-modes, one with the Q core's LO leading the I core's by 90 degrees and one
-with it lagging (Design review findings, S2). The port table of the cell
-names the first (The QLMV cell, section Ports), and the start-up bench finds
-it after its supply ramp at every corner. The LO benches start from the DC
-point instead, with the start-up device's kick, and there the QVCO lands in
-either mode. Which one it takes depends on small details of the start, and
-both are stable once reached.
+A quadrature oscillator can settle with the Q tank leading the I tank by 90
+degrees or lagging it, and only the first is the port table's (The QLMV cell,
+sections Ports and Rotation sense). The sense pairs of the cores make it the
+only one that lasts, and every trimmed LO bench shows that, at every corner and
+in every mismatch sample, by starting the cell in the other sense. Until
+100 ns two behavioural current sources drive the I and Q tank pairs with 1 mA
+at the LO target, the Q pair 90 degrees behind the I pair, and then release;
+the drive rises over its first 2 ns so that the DC point does not see it.
 
-.. list-table:: Mode of the QVCO in runs of 2026-12-20 between 09:09 and 11:01 UTC (lo_q_phase_deg, or the lead of the Q tank in a plain start)
-   :header-rows: 1
-
-   * - Start
-     - tt
-     - slow
-     - fast
-   * - DC point, VTUNE 0.35 V, 20 ps, step control on
-     - -90
-     - -90
-     - -90
-   * - DC point, VTUNE 0.365 V, 20 ps, step control on (signoff run of 10:06 UTC)
-     - +90
-     - -90
-     - +90
-   * - DC point, VTUNE 0.365 V, 5 ps and 10 ps
-     - -90
-     -
-     -
-   * - DC point, VTUNE 0.368 V, with an extra current kick into the Q tank at
-       0 to 480 ps after the start-up device's
-     - -90 in all four
-     -
-     -
-   * - Supply ramp of 100 ns, VTUNE 0.365 V, 20 ps
-     - -90
-     - +90
-     - -90
-   * - Supply ramp of 100 ns, VTUNE 0.6 V, 10 ps (start-up bench)
-     - +90
-     - +90
-     - +90
-
-A run in the other mode reads a phase error near 180 degrees, which the
-phase_error rows count as a failure, and rightly so: nothing in the cell
-keeps it out of that mode. Within either mode the I and Q outputs lie within
-about 0.1 degree of quadrature at tt. The two modes also differ in gain
-(17.45 against 15.3 dB at tt, section Time step) and in frequency at one VTUNE, so the LO rows
-of the tuning bench, which starts from the DC point as well, are read in
-whichever mode its runs land in. Making one mode the only one, for example by
-a phase shift in the coupling path, is a change to the QVCO for the search.
+The deck writes the two tank pairs up to its first trim reading to
+``lo_start.txt``. The post step fits both at the LO target over the last 40 ns
+of the drive and fails, printing no figure, unless the Q tank lags the I tank
+there by 90 degrees within 45, so a drive too weak to take the cell into the
+wrong sense cannot pass unseen. It prints that phase as start_q_phase_deg.
+The conversion bench then reads the signed phase of the IF outputs against the
+port table: a cell that left the wrong sense reads a small phase error, and a
+cell that kept it reads near 180 degrees and fails the phase_error rows. The
+tests on ideal cells in ``tests/test_benches.py`` drive two passive tanks and
+read the injection's sequence back, run an ideal quadrature source that leaves
+the wrong sense and one that keeps it, and refuse a cell that was in the
+port table's sense from the start; ``tests/test_lobench.py`` holds the start
+check's limit just inside and just past on synthetic records.
 
 Time step
 ---------
@@ -212,9 +186,10 @@ low. ``benches/lo_bench.inc`` therefore loosens the truncation-error control
 (``.option trtol=50``) so that the step stays at h, and the LO pull and drift
 fall to tens of kHz.
 
-We compared the figures at tt against finer steps. The QVCO lands in either
-of its two modes from run to run (section The two QVCO modes), and the modes
-differ in gain, so figures can only be compared within one mode.
+We compared the figures at tt against finer steps. These runs were made on
+the cell before its split drains and sense pairs, whose QVCO landed in either
+rotation sense from run to run, and the senses differ in gain, so figures can
+only be compared within one sense.
 
 .. list-table:: Conversion bench at tt against the time step (runs of 2026-12-20, commit 1359810 with the changes named)
    :header-rows: 1

@@ -216,8 +216,9 @@ gates at VSS, and a cap_cmim bypass from the A node to VSS.
      - Size
      - Value
    * - Coil
-     - w 10 um, s 2.1 um, d 220 um, 4 turns (313 um outside)
-     - 7.57 nH and 9.0 ohm as seen at 1572 MHz by an .ac of the model, Q 8.3
+     - w 12 um, s 2.1 um, d 224.33 um, 4 turns (333 um outside)
+     - 7.45 nH, Q 9.1 at 1572 MHz on the typical sheet and 6.0 on the slow
+       corner's (``eggstack.inductor.quality_factor``)
    * - Coupling capacitor
      - one 60 x 60 um unit
      - 5.4 pF
@@ -356,6 +357,16 @@ differential LO peak over the nine runs was 0.30 to 0.54 V, at VTUNE 1.2 V, with
 the typical sheet (run of commit 03726bc), and is 0.19 to 0.67 V with the
 sheet corners (run of commit 63b363e, least at slow, lscale 0.9), so the 0.6 V
 of the plan holds only near the top of the band.
+
+The coil is 12 um wide, where the first tank had 10 um at the same inductance,
+for the slow corner's loop gain once the QVCO's sense pairs took part of each
+core's current (The QLMV cell, section Rotation sense). At slow, lscale 0.9 and
+VTUNE 1.2 V the coil takes about 70 % of the tank's loss (Start point (eggstack
+hand), the table of the tank's loss), and the wider trace raises its Q at slow
+from 5.4 to 6.0. A 15 um coil of the same inductance (362 um outside) would
+have raised it to 6.5, but its no-fill area, 60 um wider than the coil, broke
+the kit's DRC rule GFil.i (at most 400 by 400 um) in a scratch signoff run, so
+12 um is the widest that fits.
 
 The varactor was then lengthened from l 0.5 um to 1 um at the same gate area.
 The greatest capacitance stays, and the least falls by about 85 fF (table

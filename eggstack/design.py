@@ -169,8 +169,9 @@ QLMV_GROUPS = {
     "lna": "nmos", "lna_cex": "cmim", "lna_block": "cmim", "lna_gate_bias": "rppd", "lg": "inductor2",
     "ls": "inductor2", "tail": "nmos", "replica": "nmos", "replica_tail": "nmos", "shift": "rppd",
     "switch": "nmos", "core": "nmos", "core_gate_cap": "cmim", "core_gate_bias": "rppd", "source_cap": "cmim",
-    "coupling": "pmos", "coupling_gate_cap": "cmim", "coupling_gate_bias": "rppd", "startup_inject": "pmos",
-    "startup_charge": "pmos", "startup_cap": "cmim", "load": "pmos", "load_r": "rppd", "cmfb_pair": "nmos",
+    "coupling": "pmos", "coupling_gate_cap": "cmim", "coupling_gate_bias": "rppd", "sense": "nmos",
+    "sense_gate_cap": "cmim", "sense_lag": "rppd", "sense_gate_bias": "rppd", "startup_inject": "pmos",
+    "startup_charge": "pmos", "startup_bias": "pmos", "startup_cap": "cmim", "load": "pmos", "load_r": "rppd", "cmfb_pair": "nmos",
     "cmfb_mirror": "pmos", "cmfb_tail": "nmos", "cmfb_comp": "cmim", "ladder_top": "rppd",
     "ladder_gate": "rppd", "ladder_common": "rppd", "ladder_bottom": "rppd", "decouple": "cmim",
 }

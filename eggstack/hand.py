@@ -9,13 +9,14 @@ corner, prints them, and writes the design point.
 """
 
 import argparse
+import cmath
 import math
 import sys
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from eggstack import devices, inductor, match, spice, study
+from eggstack import devices, inductor, match, qvco, spice, study
 from eggstack.design import load_tank
 from eggstack.errors import EggstackError
 from eggstack.fileio import write_atomic
@@ -79,7 +80,12 @@ def lna_device(corner, width_um, current):
 
 
 def drain_ohm(corner, switch_w_um, switch_current):
-    """Resistance at an LNA drain at DC: four switch sources of both quads."""
+    """Resistance at the drains of one side of the LNA at DC.
+
+    Each half's drain carries the two switch sources of its own quad, and the two halves of a side
+    are equal, so in the model of the side, one device of both halves, their drains count as one
+    node with four switch sources.
+    """
     point = corner.sweeps["switch"].at_current(switch_current, switch_w_um)
     return 1 / (4 * (point["gm"] + point["gmb"] + point["gds"]))
 
@@ -191,6 +197,11 @@ def tank_capacitances(spec, corner, sizes, tank, mim):
         "coupling gate of the other core": series(sizes["coupling_gate_cap"], pmos_gate),
         "coupling channel": sizes["coupling_w_um"] * corner.sweeps["coupling"].values["cdd"].max(),
     }
+    if sizes.get("sense_w_um"):
+        sense = corner.sweeps["core"].at_current(sizes["sense_current"], sizes["sense_w_um"])
+        parts["sense drain"] = sense["cdd"] + sense["cgd"]
+        parts["sense gate of the other core"] = series(sizes["sense_gate_cap"], sense["cgs"] + sense["cgb"]
+                                                       + sense["cgd"])
     coupler = tank.coupling.w_um * tank.coupling.l_um * tank.coupling.count * mim
     varactor = {vtune: series(coupler, value * tank.varactor.count * tank.varactor.w_um / sizes["varactor_unit_w_um"])
                 for vtune, value in corner.varactor_ff.items()}
@@ -244,25 +255,70 @@ def least_margin(rows):
     return min(min(row["low_margin_hz"], row["high_margin_hz"]) for row in rows)
 
 
-def tank_resistance(spec, corner, sizes, tank, lscale, vtune):
-    """Parallel resistance of one tank side at its own LO, the core's gate paths included."""
+def qvco_side(spec, corner, sizes, tank, lscale, vtune):
+    """One tank side of the QVCO model at a corner, lscale and VTUNE (0 or 1.2 V)."""
     mim = corner.mim_f_per_um2
+    mim_ratio = mim / sizes["mim_typical"]
+    rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
     parts, varactor, a_node = tank_capacitances(spec, corner, sizes, tank, mim)
-    coil = (tank.coil.w_um, tank.coil.s_um, tank.coil.d_um, tank.coil.turns)
-    frequency = lo_frequency(coil, lscale, sum(parts.values()) + varactor[vtune], a_node)
-    omega = 2 * math.pi * frequency
-    temperature = corner.temperature
-    model = inductor.pi_model(*coil, frequency=frequency, lscale=lscale, temperature=temperature,
-                              corner=corner.res)
-    coil_path = 1 / (model["r"] + 1j * omega * model["l"] + 1 / (1j * omega * a_node))
+    explicit = ("opposite core gate", "sense gate of the other core")
+    fixed = sum(value for name, value in parts.items() if name not in explicit)
     coupler = tank.coupling.w_um * tank.coupling.l_um * tank.coupling.count * mim
-    bias = corner.rppd_ohm_per_square * tank.gate_bias.l_um / tank.gate_bias.w_um
-    varactor_c = varactor[vtune] * coupler / (coupler - varactor[vtune])
-    varactor_path = 1 / (1 / (1j * omega * coupler) + 1 / (1 / bias + 1j * omega * varactor_c))
-    gate_bias = sizes["core_gate_bias_ohm"] * corner.rppd_ohm_per_square / sizes["rppd_typical"]
-    gate_path = 1 / (sizes["coupling_ron"] + 1 / (1j * omega * sizes["core_gate_cap"]) + gate_bias)
-    conductance = coil_path.real + varactor_path.real + gate_path.real
-    return 1 / conductance, frequency
+    core = corner.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
+    sense = corner.sweeps["core"].at_current(sizes["sense_current"], sizes["sense_w_um"])
+    coupling = corner.sweeps["coupling"]
+    ron = (coupling.role.source - coupling.role.drain) / coupling.at_gate(sizes["coupling_bias_v"],
+                                                                          sizes["coupling_w_um"])["ids"]
+    return qvco.Side(
+        coil=(tank.coil.w_um, tank.coil.s_um, tank.coil.d_um, tank.coil.turns), lscale=lscale,
+        temperature=corner.temperature, sheet=corner.res, a_node_f=a_node, fixed_f=fixed,
+        varactor_coupler_f=coupler, varactor_f=varactor[vtune] * coupler / (coupler - varactor[vtune]),
+        varactor_bias_ohm=corner.rppd_ohm_per_square * tank.gate_bias.l_um / tank.gate_bias.w_um,
+        core_gm=core["gm"], core_gds=core["gds"], core_gate_f=core["cgs"] + core["cgb"] + core["cgd"],
+        core_coupler_f=sizes["core_gate_cap"] * mim_ratio, core_bias_ohm=sizes["core_gate_bias_ohm"] * rppd_ratio,
+        coupling_ron=ron, core_a=sizes["core_current"],
+        sense_gm=sense["gm"], sense_gds=sense["gds"], sense_gate_f=sense["cgs"] + sense["cgb"] + sense["cgd"],
+        sense_coupler_f=sizes["sense_gate_cap"] * mim_ratio, sense_lag_ohm=sizes["sense_lag_ohm"] * rppd_ratio,
+        sense_bias_ohm=sizes["sense_gate_bias_ohm"] * rppd_ratio, sense_a=sizes["sense_current"])
+
+
+def lo_window(spec):
+    return 0.6 * spec.lo_hz, 1.6 * spec.lo_hz
+
+
+def senses(spec, chars, sizes, tank, lscale=1.0, vtunes=(0.0, 1.2)):
+    """Both rotation senses at every corner and VTUNE: small-signal and large-signal frequency and amplitude."""
+    low, high = lo_window(spec)
+    rows = []
+    for name, corner in chars.items():
+        for vtune in vtunes:
+            side = qvco_side(spec, corner, sizes, tank, lscale, vtune)
+            row = {"corner": name, "lscale": lscale, "vtune": vtune}
+            for sense in qvco.SENSES:
+                row[f"f_small_{sense}"], row[f"g_small_{sense}"] = qvco.small_signal(side, sense, low, high)
+                row[f"f_{sense}"], row[f"amplitude_{sense}"] = qvco.large_signal(side, sense, low, high)
+            if row["amplitude_right"] is None or row["amplitude_wrong"] is None:
+                row["ratio"] = None
+            else:
+                row["ratio"] = row["amplitude_right"] / row["amplitude_wrong"]
+            rows.append(row)
+    return rows
+
+
+def slow_loop_gain(spec, corner, sizes, tank):
+    """Least small-signal loop gain in the port table's sense at one corner over lscale and VTUNE, with its place."""
+    low, high = lo_window(spec)
+    least = None
+    for lscale in spec.lscales:
+        for vtune in (0.0, 1.2):
+            side = qvco_side(spec, corner, sizes, tank, lscale, vtune)
+            frequency, _ = qvco.small_signal(side, "right", low, high)
+            if frequency is None:
+                continue
+            gain = qvco.loop_gain(side, frequency)
+            if least is None or gain < least[0]:
+                least = (gain, lscale, vtune, frequency, side)
+    return least
 
 
 # DC column
@@ -295,7 +351,7 @@ def column(spec, corner, sizes):
     iref = spec.iref_a
     vbt, lna_gate, tail_node, tail = replica_column(spec, corner, sizes)
     tail_current = iref * sizes["mirror_ratio"]
-    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
+    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"] + sizes["sense_w_um"])
     core_source = vbg - core["vgs"]
 
     switch_current = tail_current / 8
@@ -336,9 +392,10 @@ def gain(spec, corner, sizes, gm_pin, lo_peak_v):
     side = 1 / (1 / (sizes["load_r_ohm"] * rppd_ratio) + load["gds"] + 2 / spec.if_load_r_across_ohm)
     ideal = gm_pin * side / math.pi
 
-    # IF transfer: core common-gate input against the switches' time-averaged shunt
-    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
-    core_input = (1 + side * core["gds"]) / (core["gm"] + core["gmb"] + core["gds"])
+    # IF transfer: core and sense device in common gate against the switches' time-averaged shunt
+    stage = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"] + sizes["sense_w_um"])
+    core_input = (1 + side * stage["gds"]) / (stage["gm"] + stage["gmb"] + stage["gds"])
+    core = corner.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
     vcm = spec.vdd - hand["load_vsd_v"]
     sweep = corner.sweeps["switch"]
     reference_vds = sweep.role.drain - sweep.role.source
@@ -384,8 +441,7 @@ def if_impedance(spec, corner, sizes, frequencies, side):
 
     side is the IF load of one output at this corner, the specified load included.
     """
-    tail_current = spec.iref_a * sizes["mirror_ratio"]
-    core = corner.sweeps["core"].at_current(tail_current / 4, sizes["core_w_um"])
+    core = corner.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
     rppd_ratio = corner.rppd_ohm_per_square / sizes["rppd_typical"]
     bias = sizes["core_gate_bias_ohm"] * rppd_ratio
     gate = core["cgs"] + core["cgb"] + core["cgd"]
@@ -404,18 +460,21 @@ def if_impedance(spec, corner, sizes, frequencies, side):
 
 # the whole start point
 
-def lna_fingers_for(spec):
-    """One LNA finger per reference current; a half rounds up."""
-    return max(1, math.floor(spec.tail_a / 2 / spec.iref_a + 0.5))
+def lna_half_fingers_for(spec):
+    """Fingers of one LNA half, one per reference current; each side of the pair has an I and a Q half."""
+    return max(1, math.floor(spec.tail_a / 4 / spec.iref_a + 0.5))
 
 
 def characterise_and_solve(spec, corners, tank, build=devices.BUILD):
-    """Two passes: the second characterises the LNA, its replica and M_b at the finger width the first chose."""
+    """Two passes: the second characterises the LNA, its replica and M_b at the finger width the first chose.
+
+    The LNA unit is one half, so that its overlap capacitance is counted once per half.
+    """
     voltages = initial_voltages(spec)
     varactor = {"w_um": tank.varactor.w_um, "l_um": tank.varactor.l_um, "fingers": tank.varactor.fingers}
     seconds = 0.0
     finger = 5.0
-    fingers = lna_fingers_for(spec)
+    fingers = lna_half_fingers_for(spec)
     for _ in range(2):
         chars, spent = devices.characterise_all(corners, spec.lo_hz, spec.hand["lo_peak_v"] / 2, varactor,
                                                 build=build, lna_finger_um=finger, lna_fingers=fingers, **voltages)
@@ -468,8 +527,9 @@ def solve(spec, chars, tank):
     vcm, vbg = voltages["tank_v"], voltages["gate_v"]
     omega_lo = 2 * math.pi * spec.lo_hz
 
-    # bias: one LNA finger per reference current, the tail twice the LNA pair's fingers
-    lna_fingers = lna_fingers_for(spec)
+    # bias: one LNA finger per reference current, each side two equal halves, the tail twice the pair's fingers
+    lna_fingers = 2 * lna_half_fingers_for(spec)
+    sizes["lna_half_fingers"] = lna_fingers // 2
     sizes["mirror_ratio"] = 2 * lna_fingers
     sizes["lna_current"] = lna_fingers * spec.iref_a
     tail_current = 2 * sizes["lna_current"]
@@ -534,17 +594,23 @@ def solve(spec, chars, tank):
     sizes["load_r_ohm"] = 1 / conductance
     sizes["load_side_ohm"] = hand["if_load_ohm"]
 
-    # cores and coupling devices, sized against the tank loss at the slow corner
-    sizes["core_current"] = tail_current / 4
+    # cores, coupling devices and sense pairs, sized against the tank loss at the slow corner
+    sizes["side_current"] = tail_current / 4
     sizes["coupling_bias_v"] = hand["coupling_bias_v"]
     sizes["gate_bias_offset_v"] = hand["gate_bias_offset_v"]
     sizes["varactor_unit_w_um"] = tank.varactor.w_um
+    sizes["mim_typical"] = tt.mim_f_per_um2
     # the coupling device's on-resistance is greatest at the slow corner, where the LO is weakest
     unit = slow.sweeps["coupling"].at_gate(hand["coupling_bias_v"], 1.0)
     ron_per_um = (slow.sweeps["coupling"].role.source - slow.sweeps["coupling"].role.drain) / unit["ids"]
 
+    def share(core_w, sense_w):
+        """The side's current splits between core and sense device by width: same gate, source and drain."""
+        sizes["core_current"] = sizes["side_current"] * core_w / (core_w + sense_w)
+        sizes["sense_current"] = sizes["side_current"] - sizes["core_current"]
+
     def size_core(width):
-        """Gate coupling and coupling device for a core width; returns the loop gain at the slow corner."""
+        """Gate coupling and coupling device for a core width."""
         sizes["core_w_um"] = width
         core = tt.sweeps["core"].at_current(sizes["core_current"], width)
         gate_c = core["cgs"] + core["cgb"] + core["cgd"]
@@ -557,22 +623,56 @@ def solve(spec, chars, tank):
         pmos = tt.sweeps["coupling"].at_gate(hand["coupling_bias_v"], sizes["coupling_w_um"])
         sizes["coupling_gate_cap"] = hand["coupling_coupler_ratio"] * (pmos["cgs"] + pmos["cgb"] + pmos["cgd"])
         sizes["coupling_gate_bias_ohm"] = hand["coupling_gate_bias_kohm"] * 1e3
-        resistance = min(tank_resistance(spec, slow, sizes, tank, lscale, vtune)[0]
-                         for lscale in spec.lscales for vtune in (0.0, 1.2))
-        attenuation = sizes["core_gate_cap"] / (sizes["core_gate_cap"] + gate_c)
-        gm = slow.sweeps["core"].at_current(sizes["core_current"], width)["gm"]
-        return gm * resistance * attenuation, resistance
 
-    # core width for its gm/Id at the typical corner; the loop gain at slow is reported against its floor
-    width = width_at_gm_over_id(spec, tt.sweeps["core"], sizes["core_current"], "core_gm_over_id", "core_w_um")
-    loop_gain, resistance = size_core(FINGER_UM * max(1, round(width / FINGER_UM)))
-    if loop_gain < hand["core_loop_gain"]:
-        point.notes.append(f"the core's small-signal loop gain at slow is {loop_gain:.2f}, below "
-                           f"{hand['core_loop_gain']}")
-    sizes["tank_rp_slow_ohm"] = resistance
+    def size_sense(width):
+        """Coupler, gate bias and the lag resistor that puts the sense gate sense_lag_deg behind at the LO."""
+        sizes["sense_w_um"] = width
+        share(sizes["core_w_um"], width)
+        sense = tt.sweeps["core"].at_current(sizes["sense_current"], width)
+        gate_c = sense["cgs"] + sense["cgb"] + sense["cgd"]
+        sizes["sense_gate_cap"] = hand["sense_coupler_ratio"] * gate_c
+        sizes["sense_gate_bias_ohm"] = hand["sense_gate_bias_kohm"] * 1e3
+
+        def lag(resistance):
+            gate = 1 / (1 / sizes["sense_gate_bias_ohm"] + 1j * omega_lo * gate_c)
+            path = 1 / (1j * omega_lo * sizes["sense_gate_cap"]) + resistance + gate
+            return -math.degrees(cmath.phase(gate / path))
+        sizes["sense_lag_ohm"] = bisect(lag, 1.0, 1e5, hand["sense_lag_deg"])
+
+    def size_qvco(core_w):
+        """Core, coupling device and the least sense pair whose wanted sense beats the other by
+        sense_amplitude_ratio at every corner; returns the sense width and the loop gain at slow."""
+        low, high = spec.bounds["sense_w_um"]
+        sense_w = FINGER_UM * max(1, math.ceil(low / FINGER_UM))
+        while sense_w <= high:
+            share(core_w, sense_w)
+            size_core(core_w)
+            size_sense(sense_w)
+            ratios = [row["ratio"] for row in senses(spec, chars, sizes, tank)]
+            if all(ratio is not None and ratio >= hand["sense_amplitude_ratio"] for ratio in ratios):
+                return sense_w, slow_loop_gain(spec, slow, sizes, tank)
+            sense_w += FINGER_UM
+        raise EggstackError(spec.path, f"no sense pair within [bounds] sense_w_um {spec.bounds['sense_w_um']} "
+                                       f"reaches [hand] sense_amplitude_ratio {hand['sense_amplitude_ratio']} "
+                                       f"beside {core_w:g} um cores")
+
+    # core width from its gm/Id at the typical corner, widened until the loop gain at slow holds with the
+    # sense pair in place
+    sizes["sense_w_um"] = 0.0
+    share(1.0, 0.0)
+    width = width_at_gm_over_id(spec, tt.sweeps["core"], sizes["side_current"], "core_gm_over_id", "core_w_um")
+    core_w = FINGER_UM * max(1, round(width / FINGER_UM))
+    while True:
+        sense_w, loop_gain = size_qvco(core_w)
+        if loop_gain[0] >= hand["core_loop_gain"] or core_w + FINGER_UM > spec.bounds["core_w_um"][1]:
+            break
+        core_w += FINGER_UM
+    if loop_gain[0] < hand["core_loop_gain"]:
+        point.notes.append(f"the small-signal loop gain at slow is {loop_gain[0]:.2f} with the widest core "
+                           f"of [bounds] core_w_um, below {hand['core_loop_gain']}")
     sizes["loop_gain_slow"] = loop_gain
-    core = tt.sweeps["core"].at_current(sizes["core_current"], sizes["core_w_um"])
-    sizes["source_cap"] = 5 * core["gm"] / omega_lo
+    stage = tt.sweeps["core"].at_current(sizes["side_current"], sizes["core_w_um"] + sizes["sense_w_um"])
+    sizes["source_cap"] = 5 * stage["gm"] / omega_lo
 
     # tank: keep it where it covers the band with margin, else move the varactor bank
     tank, moved = place_tank(spec, chars, sizes, tank)
@@ -618,6 +718,7 @@ def bounded(sizes, corner):
         "switch_w_um": sizes["switch_w_um"],
         "core_w_um": sizes["core_w_um"],
         "coupling_w_um": sizes["coupling_w_um"],
+        "sense_w_um": sizes["sense_w_um"],
         "varactor_units": tank.varactor.count,
         "a_bypass_pf": tank.bypass.w_um * tank.bypass.l_um * tank.bypass.count * corner.mim_f_per_um2 * 1e12,
         "load_r_kohm": sizes["load_r_ohm"] / 1e3,
@@ -653,6 +754,7 @@ def predict(spec, chars, point):
     predicted = point.predicted
     tt = chars["tt"]
     predicted["span"] = tank_span(spec, chars, sizes, sizes["tank"])
+    predicted["senses"] = senses(spec, chars, sizes, sizes["tank"])
     predicted["column"] = {}
     predicted["match"] = {}
     predicted["gain"] = {}
@@ -709,7 +811,7 @@ def design_devices(spec, point, mim, sheet):
     finger = sizes["finger_um"]
     cmfb_fingers = sizes["cmfb_fingers"]
     entries = {
-        "lna": nmos(sizes["lna_w_um"], 0.13, sizes["lna_fingers"]),
+        "lna": nmos(sizes["lna_w_um"] / 2, 0.13, sizes["lna_half_fingers"]),
         "lna_cex": cmim(sizes["cex"], mim),
         "lna_block": cmim(sizes["block"], mim),
         "lna_gate_bias": rppd(sizes["gate_bias"], sheet),
@@ -727,8 +829,13 @@ def design_devices(spec, point, mim, sheet):
         "coupling": pmos(sizes["coupling_w_um"], 0.13, max(1, round(sizes["coupling_w_um"] / FINGER_UM))),
         "coupling_gate_cap": cmim(max(sizes["coupling_gate_cap"], 0.1e-12), mim),
         "coupling_gate_bias": rppd(sizes["coupling_gate_bias_ohm"], sheet),
+        "sense": nmos(sizes["sense_w_um"], 0.13, sizes["sense_w_um"] / FINGER_UM),
+        "sense_gate_cap": cmim(sizes["sense_gate_cap"], mim),
+        "sense_lag": rppd(sizes["sense_lag_ohm"], sheet),
+        "sense_gate_bias": rppd(sizes["sense_gate_bias_ohm"], sheet),
         "startup_inject": pmos(2.0, 0.13, 1),
         "startup_charge": pmos(0.5, 4.0, 1),
+        "startup_bias": pmos(0.5, 0.13, 1),
         "startup_cap": cmim(1e-12, mim),
         "load": pmos(sizes["load_w_um"], sizes["load_l_um"], sizes["load_w_um"] / (2 * FINGER_UM)),
         "load_r": rppd(sizes["load_r_ohm"], sheet, 1.0),
@@ -760,7 +867,7 @@ def toml_value(value):
 
 
 COMMENTS = {
-    "lna": "LNA device, each half; one finger per replica unit",
+    "lna": "LNA half, four in all: each side of the pair has an I half and a Q half; one finger per replica unit",
     "lna_cex": "gate-source capacitor Cex, each half",
     "lna_block": "DC block at each RF input",
     "lna_gate_bias": "rppd from the LNA gate bias to each gate",
@@ -778,9 +885,14 @@ COMMENTS = {
     "coupling": "coupling PMOS in series with each core gate, well on its source",
     "coupling_gate_cap": "coupler from the other core's tank node to each coupling gate",
     "coupling_gate_bias": "rppd from VCP to each coupling gate",
+    "sense": "sense pair device, two per core",
+    "sense_gate_cap": "coupler from the other core's tank node to each sense gate",
+    "sense_lag": "rppd in series from the coupler to each sense gate",
+    "sense_gate_bias": "rppd from VBG to each sense gate",
     "startup_inject": "start-up device and its held-off dummy",
     "startup_charge": "device that charges the start-up capacitor",
-    "startup_cap": "start-up capacitor on SUCAP",
+    "startup_bias": "bias kick from VDDS into the LNA gate bias",
+    "startup_cap": "start-up capacitor on SUCAP, and on the bias kick's node",
     "load": "PMOS IF load, one per IF output",
     "load_r": "rppd from each IF output to the CMFB sense node",
     "cmfb_pair": "CMFB input pair, each channel",
@@ -906,8 +1018,36 @@ def report(spec, chars, point):
     rows = [[name, f"{value * 1e3:.3f}"] for name, value in predicted["current"].items()]
     out.append(table(["branch", "current"], rows))
 
-    out.append(f"\nCore loop gain at the slow corner: {sizes['loop_gain_slow']:.2f} "
-               f"(tank {sizes['tank_rp_slow_ohm']:.0f} ohm per side)")
+    out.append("\nRotation senses at lscale 1: small-signal at the DC point, and fully switching")
+    rows = []
+    for row in predicted["senses"]:
+        def mhz(key):
+            return "none" if row[key] is None else f"{row[key] / 1e6:.0f}"
+
+        def ms(key):
+            return "none" if row[key] is None else f"{row[key] * 1e3:.2f}"
+
+        def volts(key):
+            return "none" if row[key] is None else f"{row[key]:.2f}"
+        rows.append([row["corner"], f"{row['vtune']:g}", mhz("f_small_right"), ms("g_small_right"),
+                     mhz("f_small_wrong"), ms("g_small_wrong"), mhz("f_right"), volts("amplitude_right"),
+                     mhz("f_wrong"), volts("amplitude_wrong"),
+                     "none" if row["ratio"] is None else f"{row['ratio']:.2f}"])
+    out.append(table(["corner", "VTUNE", "f right", "G right (mS)", "f wrong", "G wrong (mS)", "f right, LO",
+                      "peak right (V)", "f wrong, LO", "peak wrong (V)", "ratio"], rows))
+
+    gain_slow, lscale, vtune, frequency, side = sizes["loop_gain_slow"]
+    losses = {name: value.real for name, value in qvco.parts(side, 2 * math.pi * frequency).items()}
+    total = sum(losses.values())
+    out.append(f"\nTank loss per side at the slow corner's least loop gain, {gain_slow:.2f} at lscale {lscale:g}, "
+               f"VTUNE {vtune:g} V, {frequency / 1e6:.0f} MHz")
+    rows = [[name, f"{value * 1e3:.3f}", f"{100 * value / total:.0f}"]
+            for name, value in sorted(losses.items(), key=lambda item: -item[1])]
+    rows.append(["tank", f"{total * 1e3:.3f}", "100"])
+    out.append(table(["part", "conductance (mS)", "share (%)"], rows))
+    lever = max(losses, key=losses.get)
+    out.append(f"\nTank parallel resistance there: {1 / total:.0f} ohm per side; the largest share of the loss, "
+               f"and the lever, is the {lever}")
     for note in point.notes:
         out.append(f"note: {note}")
     return "\n".join(out)
@@ -924,9 +1064,9 @@ def fragment(text_report, source, out):
         if block_lines and not block_lines[0].startswith("="):
             heading = block_lines.pop(0)
             lines += [f".. rubric:: {heading}", ""]
-        rest = [line for line in block_lines if not line.startswith(("note:", "Core loop gain"))]
+        rest = [line for line in block_lines if not line.startswith(("note:", "Tank parallel resistance"))]
         lines += rest + [""]
-        lines += [line + "\n" for line in block_lines if line.startswith(("note:", "Core loop gain"))]
+        lines += [line + "\n" for line in block_lines if line.startswith(("note:", "Tank parallel resistance"))]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -41,6 +41,18 @@ COMPRESSION_DRIFT_HZ = 600e3
 
 RECORD_VECTORS = ("lo", "loq", "ifi", "ifq", "rf", "ifip", "ifin", "ifqp", "ifqn")
 
+# Wrong-sense start
+# Every deck drives the tank pairs at the LO target with the Q pair lagging
+# the I pair until inject_stop, and writes the tank pairs up to its first trim
+# reading to lo_start.txt. Over the last START_WINDOW_S of the injection the Q
+# tank must lag the I tank by 90 degrees within START_TOLERANCE_DEG, or the
+# figures would not show that the cell leaves that sense by itself.
+START_RECORD = "lo_start.txt"
+START_VECTORS = ("lo", "loq")
+START_WINDOW_S = 40e-9
+WRONG_SENSE_DEG = -90.0
+START_TOLERANCE_DEG = 45.0
+
 
 def read_settings(path, required):
     """The deck's settings file: 'name = value' lines; every name in required must be there."""
@@ -111,6 +123,32 @@ def _halves(path, part, drift_hz):
     return lofit.lo_drift(windows, windows[0][1], None, source=path, drift_tolerance_hz=drift_hz)
 
 
+def _start(folder, par, settings):
+    """The Q tank's phase against the I tank's over the end of the wrong-sense injection."""
+    path = Path(folder) / START_RECORD
+    stop = settings["inject_stop"]
+    begin = stop - START_WINDOW_S
+    if not begin > 0:
+        raise EggstackError(par, f"inject_stop {stop:g} s leaves no {START_WINDOW_S * 1e9:g} ns window")
+    time, lo, loq = lofit.read_record(path, START_VECTORS)
+    if time[0] > begin * (1 + 1e-9) or time[-1] < stop * (1 - 1e-6):
+        raise EggstackError(path, f"covers {time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns, not the end of the "
+                                  f"injection from {begin * 1e9:.6g} to {stop * 1e9:.6g} ns")
+    inside = (time >= begin) & (time <= stop)
+    target = settings["lo_target_hz"]
+    tanks = [lofit.fit_tones(time[inside], tank[inside], [target], source=path).tones[0] for tank in (lo, loq)]
+    for name, tone in zip(("I", "Q"), tanks):
+        if tone.amplitude < lofit.PEAK_MIN_V:
+            raise EggstackError(path, f"the injection drives the {name} tank to {tone.amplitude:.3g} V, "
+                                      f"below {lofit.PEAK_MIN_V:g} V")
+    phase = lofit.signed_phase(*tanks)
+    if abs(phase - WRONG_SENSE_DEG) > START_TOLERANCE_DEG:
+        raise EggstackError(path, f"the wrong-sense start did not take: the Q tank leads the I tank by "
+                                  f"{phase:.1f} degrees at the end of the injection, not {WRONG_SENSE_DEG:g} "
+                                  f"within {START_TOLERANCE_DEG:g}")
+    return phase
+
+
 def _lo(path, trim, record, target_hz, drift_hz):
     """The LO of a record: its mean and the drift between its halves, with the trim judged before the RF."""
     return _trimmed(path, trim, target_hz), _halves(path, record, drift_hz)
@@ -149,8 +187,10 @@ def conversion(folder):
     """gain_i_db, gain_q_db, phase_error_deg and the LO figures of one conversion run."""
     folder = Path(folder)
     par = folder / "conversion.par"
-    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz", "rf_hz"])
+    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz",
+                                   "inject_stop", "rf_hz"])
     path, trim, record = _record(folder, "conversion", settings)
+    start_phase = _start(folder, par, settings)
     free_hz, lo = _lo(path, trim, record, settings["lo_target_hz"], CONVERSION_DRIFT_HZ)
     rf_hz = settings["rf_hz"]
     if_hz = abs(rf_hz - lo.mean_hz)
@@ -167,6 +207,7 @@ def conversion(folder):
     except ValueError as error:
         raise EggstackError(path, str(error)) from None
     return {
+        "start_q_phase_deg": start_phase,
         **_lo_figures(path, record, free_hz, lo),
         "if_mhz": if_hz / 1e6,
         "rf_in_mv": rf_amplitude * 1e3,
@@ -183,14 +224,15 @@ def twotone(folder):
     folder = Path(folder)
     par = folder / "twotone.par"
     settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz",
-                                   "rf1_hz", "rf2_hz", "p_in_dbm"])
+                                   "inject_stop", "rf1_hz", "rf2_hz", "p_in_dbm"])
     path, trim, record = _record(folder, "twotone", settings)
+    start_phase = _start(folder, par, settings)
     free_hz, lo = _lo(path, trim, record, settings["lo_target_hz"], TWOTONE_DRIFT_HZ)
     f1 = abs(settings["rf1_hz"] - lo.mean_hz)
     f2 = abs(settings["rf2_hz"] - lo.mean_hz)
     frequencies = [f1, f2, abs(2 * f1 - f2), 2 * f2 - f1, lo.mean_hz]
 
-    figures = _lo_figures(path, record, free_hz, lo)
+    figures = {"start_q_phase_deg": start_phase, **_lo_figures(path, record, free_hz, lo)}
     for channel in ("i", "q"):
         fund1, fund2, low, high, _ = _fit(path, record, f"if{channel}", frequencies).tones
         try:
@@ -215,9 +257,11 @@ def compression(folder):
     """
     folder = Path(folder)
     par = folder / "compression.par"
-    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz", "rf_hz",
-                                   "steps", "step_time", "settle_time", "p_first_dbm", "p_step_db"])
+    settings = read_settings(par, ["trim_window", "rf_on", "record_start", "record_stop", "lo_target_hz",
+                                   "inject_stop", "rf_hz", "steps", "step_time", "settle_time", "p_first_dbm",
+                                   "p_step_db"])
     path, trim, record = _record(folder, "compression", settings)
+    start_phase = _start(folder, par, settings)
     steps = settings["steps"]
     if steps != int(steps) or steps < lofit.SMALL_SIGNAL_STEPS + 1:
         raise EggstackError(par, f"steps = {steps:g} is not a whole count of at least {lofit.SMALL_SIGNAL_STEPS + 1}")
@@ -251,7 +295,7 @@ def compression(folder):
         except ValueError as error:
             raise EggstackError(path, f"step {k}: {error}") from None
 
-    figures = {"lo_trim_mhz": free_hz / 1e6}
+    figures = {"start_q_phase_deg": start_phase, "lo_trim_mhz": free_hz / 1e6}
     for power, gain, lo_hz in zip(powers, gains, step_lo):
         figures[f"lo_at_{_power_name(power)}_mhz"] = lo_hz / 1e6
         figures[f"gain_at_{_power_name(power)}_db"] = gain
@@ -288,6 +332,19 @@ def iip3_proof(iip3_dbm, p1db_dbm, *, source):
         raise EggstackError(source, f"IIP3 {iip3_dbm:.2f} dBm lies {difference:.2f} dB above P1dB {p1db_dbm:.2f} dBm, "
                                     f"not {IIP3_ABOVE_P1DB_DB} dB within {IIP3_PROOF_TOLERANCE_DB:g} dB")
     return difference
+
+
+# A run in the port table's sense reads a small phase error and one in the other sense
+# reads near 180 degrees, so half of 90 degrees tells them apart with room for mismatch.
+SENSE_TOLERANCE_DEG = 45.0
+
+
+def wrong_sense(phase_errors, *, source):
+    """The places of {place: phase_error_deg} whose phase error shows the other rotation sense."""
+    for place, value in phase_errors.items():
+        if not math.isfinite(value):
+            raise EggstackError(source, f"the phase error {value!r} at {place} is not a finite number")
+    return [place for place, value in phase_errors.items() if abs(value) >= SENSE_TOLERANCE_DEG]
 
 
 BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression}

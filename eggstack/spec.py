@@ -42,6 +42,7 @@ UNITS = {
     "S/A": (1.0, "S/A"),
     "1": (1.0, "1"),
     "dB": (1.0, "dB"),
+    "deg": (1.0, "deg"),
 }
 
 
@@ -108,6 +109,10 @@ KEYS = (
     Key("hand", "coupling_gate_bias_kohm", "kohm", 0, BIG, above=True),
     Key("hand", "lna_gate_bias_kohm", "kohm", 0, BIG, above=True),
     Key("hand", "block_x_over_rs", "1", 0, 100, above=True),
+    Key("hand", "sense_coupler_ratio", "1", 0, 100, above=True),
+    Key("hand", "sense_gate_bias_kohm", "kohm", 0, BIG, above=True),
+    Key("hand", "sense_lag_deg", "deg", 0, 90, above=True),
+    Key("hand", "sense_amplitude_ratio", "1", 1, 100, above=True),
     # search bounds: [least, greatest]
     Key("bounds", "lna_w_um", "um", 0, 10000, above=True),
     Key("bounds", "cex_pf", "pF", 0, 100),
@@ -116,6 +121,7 @@ KEYS = (
     Key("bounds", "switch_w_um", "um", 0, 10000, above=True),
     Key("bounds", "core_w_um", "um", 0, 10000, above=True),
     Key("bounds", "coupling_w_um", "um", 0, 10000, above=True),
+    Key("bounds", "sense_w_um", "um", 0, 10000, above=True),
     Key("bounds", "varactor_units", "1", 1, 64, whole=True),
     Key("bounds", "a_bypass_pf", "pF", 0, 1000, above=True),
     Key("bounds", "load_r_kohm", "kohm", 0, BIG, above=True),

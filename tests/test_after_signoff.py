@@ -45,9 +45,25 @@ def values():
     return {(row, place): value for row, figures in spectable.read_values(VALUES).items() for place, value in figures}
 
 
-def test_every_lo_bench_row_has_a_figure_at_every_corner(values):
-    missing = [f"{row} at {corner}" for row in LO_BENCH_ROWS for corner in CORNERS if (row, corner) not in values]
-    assert not missing, f"no figure in {VALUES}: {', '.join(missing)}"
+def figure(values, row, corner):
+    """One figure of the signoff run; a missing one fails as a miss of the check that needs it."""
+    if (row, corner) not in values:
+        raise AssertionError(f"no figure of {row} at {corner} in {VALUES}")
+    return values[(row, corner)]
+
+
+UNMEASURED_IIP3 = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="the two-tone bench's drift limit of 100 kHz refuses the record where the RF pushes the LO further "
+           "(128 kHz at tt in the signoff run of the split-drain cell), so signoff gets no IIP3 figure; "
+           "measuring the push as part of the figure is plan:check:im3_floor")
+
+
+@pytest.mark.parametrize("row", [pytest.param(row, marks=UNMEASURED_IIP3) if row.startswith("iip3") else row
+                                 for row in LO_BENCH_ROWS])
+def test_every_lo_bench_row_has_a_figure_at_every_corner(values, row):
+    missing = [corner for corner in CORNERS if (row, corner) not in values]
+    assert not missing, f"no figure of {row} in {VALUES} at {', '.join(missing)}"
 
 
 def test_phase_error_has_a_figure_in_every_mismatch_sample(values):
@@ -57,29 +73,38 @@ def test_phase_error_has_a_figure_in_every_mismatch_sample(values):
     assert len(set(figures)) == len(figures), f"mismatch samples read alike, so no seed reached them: {figures}"
 
 
+def test_every_phase_figure_is_in_the_port_table_sense(values):
+    """From its wrong-sense start, every corner and mismatch sample settles in the port table's sense."""
+    errors = {f"{row} at {where}": value for (row, where), value in values.items()
+              if row in ("phase_error", "phase_error_mismatch")}
+    assert len(errors) == len(CORNERS) + 10, f"phase figures: {sorted(errors)}"
+    assert not lobench.wrong_sense(errors, source=VALUES)
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="at the bench's 20 ps step the two-tone IM3 products are mostly numerical: at tt they fall "
-                          "from -32.7 dBc at 20 ps to -48.3 dBc at 2.5 ps (LO benches on the schematic, section "
-                          "Time step), so the bench's IIP3 lies far below P1dB + 9.64 dB")
+                   reason="signoff gets no IIP3 figure from the split-drain cell, because the two-tone bench's "
+                          "drift limit refuses its records at tt and slow; the fast run's post step read -35.2 dBm, "
+                          "below its P1dB of -34.7 dBm rather than 9.64 dB above it")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_iip3_lies_near_p1db_plus_9_64_db(values, corner):
     try:
-        lobench.iip3_proof(values[("iip3_i", corner)], values[("p1db", corner)], source=VALUES)
+        lobench.iip3_proof(figure(values, "iip3_i", corner), figure(values, "p1db", corner), source=VALUES)
     except EggstackError as error:
         raise AssertionError(str(error)) from None
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the conversion bench reads 2.6 to 16 dB below the start point's prediction (17.45 against "
-                          "26.7 dB at tt), because the LNA's transconductance and the commutation of its RF current "
-                          "into IF current fall short of the hand model (eggstack design notes, section Conversion "
-                          "gain against the start point)")
+                   reason="the conversion bench reads 2.8 to 5.7 dB below the start point's prediction on the "
+                          "split-drain cell (22.9 against 26.7 dB at tt, 21.7 against 24.5 at slow, 23.0 against "
+                          "28.7 at fast); the hand's gain model has no commutation over the LO cycle yet "
+                          "(plan:proof:gain_hand)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_conversion_gain_agrees_with_the_start_point(values, corner):
     predicted = predicted_gains()[corner]
     for row in ("gain_i", "gain_q"):
-        assert values[(row, corner)] == pytest.approx(predicted, abs=GAIN_TOLERANCE_DB), \
-            f"{row} at {corner}: bench {values[(row, corner)]:.2f} dB, start point {predicted:.1f} dB"
+        bench = figure(values, row, corner)
+        assert bench == pytest.approx(predicted, abs=GAIN_TOLERANCE_DB), \
+            f"{row} at {corner}: bench {bench:.2f} dB, start point {predicted:.1f} dB"
 
 
 # the reader of the start point

@@ -1,14 +1,14 @@
-"""Measurements of benches/tuning.sp, startup.sp and match.sp on small ideal cells."""
+"""Measurements of benches/tuning.sp, startup.sp, match.sp and conversion.sp on small ideal cells."""
 
 import math
 import re
 
 import pytest
 
-from eggstack import qlmv, spice
+from eggstack import lobench, lofit, qlmv, spec, spice
 from eggstack.errors import EggstackError
 
-from conftest import ROOT
+from conftest import ROOT, fails
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
@@ -277,3 +277,90 @@ def test_port_sources_hold_z0_without_noise(tmp_path):
     assert figures["port_gain"] == pytest.approx(0.5, rel=1e-4)
     expected_nv = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * 100) / 2 * 1e9
     assert figures["output_nv"] == pytest.approx(expected_nv, rel=1e-3)
+
+
+# conversion.sp: wrong-sense start and I/Q sequence
+
+LO_TARGET_HZ = 1572.42e6
+INJECT_STOP_S = 100e-9
+FIRST_READING_S = 160e-9
+STEP_S = 20e-12
+START_SETTINGS = {"inject_stop": INJECT_STOP_S, "lo_target_hz": LO_TARGET_HZ}
+
+
+def short_lo_deck(tmp_path, bench, **values):
+    """Copy of an LO bench deck that includes a copy of lo_bench.inc with some .param values replaced.
+
+    spice.compose copies an include beside the bench into the deck, so the copy takes the place of
+    the bench's own.
+    """
+    include = short_deck(tmp_path, "lo_bench.inc", **values)
+    text, count = re.subn(r"^\.include \$ROOT/benches/lo_bench\.inc$", f".include {include.name}",
+                          (BENCHES / bench).read_text(), flags=re.MULTILINE)
+    assert count == 1, f"{bench} does not include lo_bench.inc"
+    path = tmp_path / bench
+    path.write_text(text)
+    return path
+
+
+def test_injection_drives_the_tanks_in_the_wrong_sense(tmp_path, tt):
+    deck = short_lo_deck(tmp_path, "conversion.sp", tcap="200n")
+    folder = tmp_path / "run"
+    result = qlmv.run_bench(deck, tt, folder, cells=[cell("lo_passive_tanks")])
+    assert "trim failed" in result.log
+    assert not (folder / "conversion.par").exists()
+
+    phase = lobench._start(folder, folder / "conversion.par", START_SETTINGS)
+    assert phase == pytest.approx(-90, abs=2)
+
+    # 1 mA into 500 ohm, a little less for the trapezoidal rule's detuning
+    record = folder / lobench.START_RECORD
+    time, *tanks = lofit.read_record(record, lobench.START_VECTORS)
+    assert time[-1] == pytest.approx(FIRST_READING_S, abs=STEP_S)
+    inside = (time >= INJECT_STOP_S - lobench.START_WINDOW_S) & (time <= INJECT_STOP_S)
+    for tank in tanks:
+        (tone,) = lofit.fit_tones(time[inside], tank[inside], [LO_TARGET_HZ], source=record).tones
+        assert tone.amplitude > 5 * lofit.PEAK_MIN_V
+        assert tone.amplitude == pytest.approx(0.5, rel=0.05)
+
+
+def run_quadrature_source(tmp_path, tt, lead_before, lead_after):
+    """A full conversion run of the ideal LO and mixers, with Q at each lead from I before and after tinj."""
+    folder = tmp_path / "run"
+    qlmv.run_bench(BENCHES / "conversion.sp", tt, folder, expect=["vtune"],
+                   params={"lead_before": lead_before, "lead_after": lead_after},
+                   cells=[cell("lo_quadrature_source")])
+    return folder
+
+
+def ideal_mixer_gain_db(if_hz):
+    """10/V times the 0.4 V tank, halved for the difference tone, through 1 kohm into 5 pF beside
+    the bench's load of 1 pF a side and 20 kohm across."""
+    series, side = 1e3, 10e3
+    shunt = series * side / (series + side)
+    response = side / (series + side) / abs(1 + 2j * math.pi * if_hz * shunt * 6e-12)
+    return 20 * math.log10(10 * 0.4 / 2 * response)
+
+
+def test_conversion_of_an_ideal_quadrature_source_in_the_right_sense(tmp_path, tt):
+    figures = lobench.conversion(run_quadrature_source(tmp_path, tt, -90, 90))
+    assert figures["start_q_phase_deg"] == pytest.approx(-90, abs=1)
+    assert figures["lo_q_phase_deg"] == pytest.approx(90, abs=1)
+    assert figures["phase_error_deg"] < 1
+    assert figures["iq_phase_deg"] == pytest.approx(-90, abs=1)
+    for channel in ("i", "q"):
+        assert figures[f"gain_{channel}_db"] == pytest.approx(ideal_mixer_gain_db(figures["if_mhz"] * 1e6), abs=0.05)
+
+
+def test_conversion_keeping_the_wrong_sense_fails_the_phase_error_row(tmp_path, tt):
+    figures = lobench.conversion(run_quadrature_source(tmp_path, tt, -90, -90))
+    assert figures["start_q_phase_deg"] == pytest.approx(-90, abs=1)
+    assert figures["lo_q_phase_deg"] == pytest.approx(-90, abs=1)
+    assert figures["phase_error_deg"] == pytest.approx(180, abs=1)
+    assert figures["phase_error_deg"] > spec.load_spec().limit("phase_error").max
+
+
+def test_conversion_of_a_cell_in_the_right_sense_from_the_start_fails(tmp_path, tt):
+    folder = run_quadrature_source(tmp_path, tt, 90, 90)
+    fails(lambda: lobench.conversion(folder), folder / lobench.START_RECORD,
+          "the wrong-sense start did not take", "90.0 degrees")

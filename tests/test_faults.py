@@ -34,5 +34,5 @@ def test_mixer_pair_cuts_one_i_switching_pair_only(tmp_path):
     original = next(word for word in next(line for line in lines if line.startswith("XM3 OP LON DN VSS")).split()
                     if word.startswith("w="))
     assert widths == {"XM1": "w=0.15u", "XM2": "w=0.15u", "XM3": original, "XM4": original}
-    assert "XQUADI DP DN TPI TNI OIP OIN VSS qlmv_quad_cut" in lines
-    assert "XQUADQ DP DN TPQ TNQ OQP OQN VSS qlmv_quad" in lines
+    assert "XQUADI DPI DNI TPI TNI OIP OIN VSS qlmv_quad_cut" in lines
+    assert "XQUADQ DPQ DNQ TPQ TNQ OQP OQN VSS qlmv_quad" in lines

@@ -136,9 +136,10 @@ def design_sizes(spec, corner, cell):
         return (entry.w_um, entry.s_um, entry.d_um, entry.turns)
 
     bias = groups["lna_gate_bias"]
+    # each side of the pair is an I half and a Q half
     return {
-        "lna_current": groups["lna"].fingers * spec.iref_a,
-        "lna_w_um": groups["lna"].w_um,
+        "lna_current": 2 * groups["lna"].fingers * spec.iref_a,
+        "lna_w_um": 2 * groups["lna"].w_um,
         "cex": plate("lna_cex"),
         "block": plate("lna_block"),
         "gate_bias": corner.rppd_ohm_per_square * bias.l_um / bias.w_um,
@@ -220,3 +221,55 @@ def test_predicted_lo_agrees_with_the_tuning_bench(solved, tmp_path):
                            expect=["f_mhz_0", "f_mhz_2"], params={"lscale": 1.0}).figures
     assert bench["f_mhz_0"] == pytest.approx(row["f_high_hz"] / 1e6, rel=LO_TOLERANCE)
     assert bench["f_mhz_2"] == pytest.approx(row["f_low_hz"] / 1e6, rel=LO_TOLERANCE)
+
+
+# the rotation senses against the modes bench
+
+MODES = ROOT / "benches" / "modes.sp"
+SENSE_FREQUENCY_TOLERANCE = 0.08
+SENSE_SPLIT_TOLERANCE = 0.25
+
+
+@pytest.fixture(scope="module")
+def modes(tmp_path_factory):
+    """benches/modes.sp at tt on the committed cell, at VTUNE 0 and 1.2 V."""
+    return {vtune: qlmv.run_bench(MODES, spice.corner("tt"), tmp_path_factory.mktemp(f"modes_{vtune:g}"),
+                                  expect=["f_right_mhz", "g_right_ms", "f_wrong_mhz", "g_wrong_ms"],
+                                  params={"vtune": vtune}).figures
+            for vtune in (0.0, 1.2)}
+
+
+def predicted_senses(point, vtune):
+    return next(row for row in point.predicted["senses"] if row["corner"] == "tt" and row["vtune"] == vtune)
+
+
+@pytest.mark.parametrize("vtune", [0.0, 1.2])
+def test_sense_frequencies_agree_with_the_modes_bench(solved, modes, vtune):
+    row = predicted_senses(solved[1], vtune)
+    for sense in ("right", "wrong"):
+        print(f"VTUNE {vtune:g}, {sense}: {row[f'f_small_{sense}'] / 1e6:.0f} MHz predicted, "
+              f"{modes[vtune][f'f_{sense}_mhz']:.0f} MHz simulated")
+        assert row[f"f_small_{sense}"] / 1e6 == pytest.approx(modes[vtune][f"f_{sense}_mhz"],
+                                                             rel=SENSE_FREQUENCY_TOLERANCE)
+
+
+@pytest.mark.parametrize("vtune", [0.0, 1.2])
+def test_sense_split_agrees_with_the_modes_bench(solved, modes, vtune):
+    """The other sense's conductance less the port table's: what the sense pair adds, twice."""
+    row = predicted_senses(solved[1], vtune)
+    predicted = (row["g_small_wrong"] - row["g_small_right"]) * 1e3
+    simulated = modes[vtune]["g_wrong_ms"] - modes[vtune]["g_right_ms"]
+    print(f"VTUNE {vtune:g}: split {predicted:.2f} mS predicted, {simulated:.2f} mS simulated")
+    assert simulated > 0
+    assert predicted == pytest.approx(simulated, rel=SENSE_SPLIT_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="the solver's net conductance of the port table's sense lies about 0.8 mS "
+                                       "per side below the modes bench at tt (-3.23 against -2.45 mS at VTUNE 0, "
+                                       "-2.55 against -1.75 mS at VTUNE 1.2 V), so its loop gain at slow reads "
+                                       "high; its frequencies read 3 to 5 % high as well, and the cause of "
+                                       "both is open")
+@pytest.mark.parametrize("vtune", [0.0, 1.2])
+def test_sense_conductance_agrees_with_the_modes_bench(solved, modes, vtune):
+    row = predicted_senses(solved[1], vtune)
+    assert row["g_small_right"] * 1e3 == pytest.approx(modes[vtune]["g_right_ms"], rel=0.2)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -14,6 +15,8 @@ RF1, RF2 = 1575.42e6, 1576.42e6
 STEP = 50e-12
 RF_ON = 2.48e-6
 TRIM_WINDOW = 60e-9
+INJECT_STOP = 100e-9
+FIRST_READING = 160e-9
 IF_SETTLE = 100e-9
 CONVERSION_RECORD = 2 / 3e6
 TWOTONE_RECORD = 1e-6
@@ -70,19 +73,34 @@ def tanks_and_a_nodes(lo, ifi, ifq, a_lo_mv=(30, 24, 27, 21)):
 def deck_settings(rf_on, record_start, record_stop, trim_window=TRIM_WINDOW, **rest):
     """Settings in the order the decks write them."""
     return {"rf_on": rf_on, "trim_window": trim_window, "record_start": record_start, "record_stop": record_stop,
-            "lo_target_hz": LO, **rest}
+            "lo_target_hz": LO, "inject_stop": INJECT_STOP, **rest}
 
 
-def write_bench(folder, bench, time, vectors, settings):
-    """The record and settings file of one run, in the form the deck writes them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = " ".join(f"time {name}" for name in lobench.RECORD_VECTORS)
+def write_record(path, time, vectors, names):
+    header = " ".join(f"time {name}" for name in names)
 
     # each time is formatted once and written beside every vector
-    columns = [[f"{value: .8e}" for value in column.tolist()]
-               for column in [time] + [vectors[name] for name in lobench.RECORD_VECTORS]]
+    columns = [[f"{value: .8e}" for value in column.tolist()] for column in [time] + [vectors[name] for name in names]]
     rows = (" ".join(f"{moment} {value}" for value in values) for moment, *values in zip(*columns))
-    (folder / f"{bench}.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def write_start(folder, q_phase_deg=-90.0, amplitude=0.5, last=FIRST_READING):
+    """The tank pairs from 0 to last, driven at the LO with Q at q_phase_deg from I until INJECT_STOP."""
+    time = grid(0.0, last)
+    angle = 2 * np.pi * LO * time
+    driven = time <= INJECT_STOP
+    vectors = {"lo": amplitude * np.cos(angle) + ~driven * 0.2 * np.cos(angle * 1.02),
+               "loq": amplitude * np.cos(angle + math.radians(q_phase_deg)) + ~driven * 0.2 * np.sin(angle * 1.02)}
+    write_record(folder / lobench.START_RECORD, time, vectors, lobench.START_VECTORS)
+    return folder
+
+
+def write_bench(folder, bench, time, vectors, settings, start_phase_deg=-90.0):
+    """The record, start record and settings file of one run, in the form the deck writes them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_record(folder / f"{bench}.txt", time, vectors, lobench.RECORD_VECTORS)
+    write_start(folder, start_phase_deg)
     (folder / f"{bench}.par").write_text("".join(f"{name} = {value:.10g}\n" for name, value in settings.items()))
     return folder
 
@@ -302,6 +320,97 @@ def test_reversed_sequence_reads_180(tmp_path):
     assert figures["phase_error_deg"] > 3
 
 
+# wrong-sense start
+
+def test_conversion_reads_the_wrong_sense_start(conversion_figures):
+    assert conversion_figures["start_q_phase_deg"] == pytest.approx(-90, abs=0.1)
+
+
+def start_case(folder, phase_deg, **settings):
+    folder = conversion_run(folder)
+    write_start(folder, phase_deg)
+    if settings:
+        path = folder / "conversion.par"
+        text = path.read_text()
+        for name, value in settings.items():
+            text = re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.MULTILINE)
+        path.write_text(text)
+    return folder
+
+
+TOLERANCE = lobench.START_TOLERANCE_DEG
+
+
+@pytest.mark.parametrize("offset", [0.9 * TOLERANCE, -0.9 * TOLERANCE])
+def test_start_just_inside_passes(tmp_path, offset):
+    figures = lobench.conversion(start_case(tmp_path, -90 + offset))
+    assert figures["start_q_phase_deg"] == pytest.approx(-90 + offset, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [1.1 * TOLERANCE, -1.1 * TOLERANCE])
+def test_start_just_past_fails(tmp_path, offset):
+    folder = start_case(tmp_path, -90 + offset)
+    fails(lambda: lobench.conversion(folder), folder / lobench.START_RECORD, "the wrong-sense start did not take",
+          f"{-90 + offset:.1f} degrees")
+
+
+@pytest.mark.parametrize("bench, run", [
+    ("conversion", lambda folder: conversion_run(folder)),
+    ("twotone", lambda folder: twotone_run(folder, QUIET_TONES, QUIET_TONES)),
+    ("compression", lambda folder: compression_run(folder, DECK_STEP_TIME)),
+])
+def test_start_in_the_right_sense_fails_every_bench(tmp_path, bench, run):
+    folder = run(tmp_path)
+    write_start(folder, 90.0)
+    fails(lambda: lobench.BENCHES[bench](folder), folder / lobench.START_RECORD,
+          "the wrong-sense start did not take", "90.0 degrees")
+
+
+def test_start_with_a_weak_injection_fails(tmp_path):
+    folder = conversion_run(tmp_path)
+    write_start(folder, -90.0, amplitude=0.9 * lofit.PEAK_MIN_V)
+    fails(lambda: lobench.conversion(folder), folder / lobench.START_RECORD, "drives the I tank to")
+
+
+def test_start_record_ending_before_the_injection_stops_fails(tmp_path):
+    folder = conversion_run(tmp_path)
+    write_start(folder, -90.0, last=INJECT_STOP - 2 * STEP)
+    fails(lambda: lobench.conversion(folder), folder / lobench.START_RECORD, "not the end of the injection")
+
+
+def test_injection_shorter_than_the_window_fails(tmp_path):
+    folder = start_case(tmp_path, -90.0, inject_stop=lobench.START_WINDOW_S)
+    fails(lambda: lobench.conversion(folder), folder / "conversion.par", "leaves no 40 ns window")
+
+
+def test_missing_start_record_fails(tmp_path):
+    folder = conversion_run(tmp_path)
+    (folder / lobench.START_RECORD).unlink()
+    fails(lambda: lobench.conversion(folder), folder / lobench.START_RECORD, "cannot be read")
+
+
+def test_garbled_start_record_fails(tmp_path):
+    folder = conversion_run(tmp_path)
+    path = folder / lobench.START_RECORD
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    fails(lambda: lobench.conversion(folder), path, "line 101 is not a row of finite numbers")
+
+
+@pytest.mark.parametrize("first, second, flagged", [(0.9, 1.1, ["tt_sample_1", "fast"]),
+                                                    (1.1, 0.9, ["tt", "fast"])])
+def test_wrong_sense_just_past_the_tolerance(first, second, flagged):
+    limit = lobench.SENSE_TOLERANCE_DEG
+    errors = {"tt": first * limit, "tt_sample_1": second * limit, "fast": 180.0 - 0.2}
+    assert lobench.wrong_sense(errors, source="values.csv") == flagged
+
+
+def test_wrong_sense_of_a_missing_figure_fails():
+    with pytest.raises(EggstackError, match="^values.csv: the phase error nan at slow"):
+        lobench.wrong_sense({"tt": 0.2, "slow": float("nan")}, source="values.csv")
+
+
 # two-tone
 
 # IM3 of each channel in dBc at 2 and 5 MHz, and the intercepts they give at -50 dBm per tone
@@ -456,6 +565,7 @@ def test_compression_settings_just_past_their_limits_fail(tmp_path, changes, wor
 def copy_run(source, target, record_lines=None):
     """The good conversion run in another folder, with its record's lines replaced if given."""
     (target / "conversion.par").write_text((source / "conversion.par").read_text())
+    (target / lobench.START_RECORD).symlink_to(source / lobench.START_RECORD)
     if record_lines is None:
         (target / "conversion.txt").symlink_to(source / "conversion.txt")
     else:
@@ -470,14 +580,14 @@ def break_par(folder, bench, edit):
 
 
 @pytest.mark.parametrize("edit, words", [
-    (lambda text: text.replace("rf_hz = ", "rf_hz = MHz"), ["line 6 is not 'name = number'", "rf_hz"]),
+    (lambda text: text.replace("rf_hz = ", "rf_hz = MHz"), ["line 7 is not 'name = number'", "rf_hz"]),
     (lambda text: text.replace("record_start = 2.58e-06", "record_start = 2.58e-06 s"), ["line 3"]),
     (lambda text: text.replace("trim_window = 6e-08", "trim_window = 60 ns"), ["line 2", "trim_window"]),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("record_start")),
      ["does not set record_start"]),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("trim_window")),
      ["does not set trim_window"]),
-    (lambda text: text + "rf_on = 2.5e-06\n", ["line 7 sets rf_on a second time"]),
+    (lambda text: text + "rf_on = 2.5e-06\n", ["line 8 sets rf_on a second time"]),
     (lambda text: text.replace("rf_on = 2.48e-06", "rf_on = 2.6e-06"),
      ["rf_on 2.6e-06 s", "do not make a trim window and a record"]),
     (lambda text: text.replace("trim_window = 6e-08", "trim_window = 2.481e-06"),
@@ -486,7 +596,10 @@ def break_par(folder, bench, edit):
      ["trim_window 0 s", "do not make a trim window and a record"]),
     (lambda text: text.replace("trim_window = 6e-08", "trim_window = -6e-08"),
      ["trim_window -6e-08 s", "do not make a trim window and a record"]),
-    (lambda text: "", ["does not set trim_window, rf_on, record_start, record_stop, lo_target_hz, rf_hz"]),
+    (lambda text: "", ["does not set trim_window, rf_on, record_start, record_stop, lo_target_hz, inject_stop, "
+                       "rf_hz"]),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("inject_stop")),
+     ["does not set inject_stop"]),
 ])
 def test_garbled_settings_fail(tmp_path, conversion_folder, edit, words):
     copy_run(conversion_folder, tmp_path)

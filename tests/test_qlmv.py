@@ -155,7 +155,7 @@ def test_cell_texts_accept_the_committed_netlists():
 
 def test_stale_netlist_is_refused(tmp_path):
     text = NETLIST.read_text()
-    stale, count = re.subn(r"^(XM1 DP GP SP .*? l=)0\.13u", r"\g<1>0.14u", text, flags=re.MULTILINE)
+    stale, count = re.subn(r"^(XM1I DPI GP SP .*? l=)0\.13u", r"\g<1>0.14u", text, flags=re.MULTILINE)
     assert count == 1
     path = tmp_path / "qlmv.spice"
     path.write_text(stale)

@@ -61,11 +61,11 @@ def test_real_spec_loads_in_si_units():
     assert spec.if_load_c_f == pytest.approx(1e-12)
     assert spec.if_load_r_across_ohm == pytest.approx(20e3)
     assert spec.headroom_v == 0.6
-    assert spec.tail_a == pytest.approx(2.10e-3)
+    assert spec.tail_a == pytest.approx(2.16e-3)
     assert spec.bias_a == pytest.approx(60e-6)
     assert spec.cmfb_a == pytest.approx(60e-6)
     assert spec.iref_a == pytest.approx(20e-6)
-    assert spec.supply_a == pytest.approx(2.22e-3)
+    assert spec.supply_a == pytest.approx(2.28e-3)
 
 
 def test_real_spec_keeps_hand_and_bounds_in_file_units():
@@ -77,7 +77,7 @@ def test_real_spec_keeps_hand_and_bounds_in_file_units():
     assert spec.bounds["cex_pf"] == (0.0, 1.0)
     assert spec.bounds["lg_turns"] == (2, 8) and isinstance(spec.bounds["lg_turns"][0], int)
     assert isinstance(spec.bounds["mirror_ratio"][0], float)
-    assert len(spec.bounds) == 14
+    assert len(spec.bounds) == 15
 
 
 def test_spec_is_read_only():
@@ -176,7 +176,7 @@ def test_typo_in_a_key_fails(tmp_path):
 
 
 def test_extra_key_fails(tmp_path):
-    fails(edited(tmp_path, ("tail_ma = 2.10\n", "tail_ma = 2.10\nspare_ma = 0.1\n")),
+    fails(edited(tmp_path, ("tail_ma = 2.16\n", "tail_ma = 2.16\nspare_ma = 0.1\n")),
           "[budget] spare_ma is not a known key")
 
 

@@ -1,9 +1,9 @@
-* 75 ohm from each RF pin to VSS and drain nets on their own resistors, so no signal reaches them
+* 75 ohm from each RF pin to VSS and I drain nets on their own resistors, so no signal reaches them
 .subckt qlmv VDD VSS RFP RFN IFIP IFIN IFQP IFQN VTUNE IREF VDDS
 RP RFP VSS 75
 RN RFN VSS 75
-RDP DP VSS 50
-RDN DN VSS 50
+RDP DPI VSS 50
+RDN DNI VSS 50
 
 * DC paths for the bench's sources and loads
 RIREF IREF VSS 10k
