@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tank
 SPEC := specs/l1_lowif.toml
 
-.PHONY: all cell tank hand dc-point tuning-sweep benchmark netlist layout extract check-extracted study study-extracted signoff \
+.PHONY: all cell tank hand dc-point tuning-sweep sense-study benchmark netlist layout extract check-extracted study study-extracted signoff \
 	pytest test clean
 
 all: cell
@@ -62,6 +62,10 @@ study: netlist | $(PYTHON)
 # the 25-step sweep at 5 ps against the tuning bench, every corner and lscale; about 3,100 CPU seconds
 tuning-sweep: netlist | $(PYTHON)
 	$(PYTHON) -m eggstack.sweep
+
+# the sense pair's width against the settled sense, every corner; about 1,500 CPU seconds
+sense-study: netlist | $(PYTHON)
+	$(PYTHON) -m eggstack.sensestudy
 
 # about 7,000 CPU seconds, so not part of make test
 study-extracted: extract | $(PYTHON)

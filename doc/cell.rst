@@ -114,6 +114,14 @@ shorten each switch's conduction, but the switches also set the DC of the LNA
 drains, which would then fall below the LNA's saturation voltage at the slow
 corner (Design review findings, E1).
 
+The split has one cost. Each channel now sees only the channel noise of its own
+halves, against half the signal, where a shared drain gave each quad half of
+the whole device's noise along with half its signal. Measured at one channel's
+drains, the noise figure of the split cell is 1.2 to 1.4 dB above that of a
+twin with each side's two drains tied (match bench at the three corners,
+scratch runs, not kept), and the noise_figure row, a stretch row, takes that
+figure.
+
 The split also removes a coupling between the quads: the shared drains carried
 a voltage at twice the LO from both quads. That coupling had held the two cores
 in quadrature, and without it the cores lose quadrature at fast. The sense
@@ -215,6 +223,16 @@ outputs against the port table, so a cell that keeps the wrong sense reads near
 180 degrees and fails the phase_error row. Tests on ideal cells hold the
 injection's sequence, a quadrature source in each sense and a cell that keeps
 the wrong sense (``tests/test_benches.py``).
+
+How wide the sense pair must be is shown by ``make sense-study``. It sizes the
+cell again with the design point's cores and narrower pairs, by the solver's
+own rules for coupler, bias and lag, and runs ``benches/sense.sp`` on each at
+every corner: the wrong-sense start of the LO benches, then a free run at the
+trim's first VTUNE, with the sense read over the last 100 ns. The table below
+is its last run. The fast corner needs the widest pair, and the design point's
+pair is half as wide again as the narrowest that left the wrong sense there.
+
+.. include:: sense_study.rst
 
 Bias
 ====

@@ -21,81 +21,35 @@ schematic.
 The specification on the schematic
 ----------------------------------
 
-Every row of the specification now has a bench, and ``doc/spec_table.rst``
-gives the worst figure of each row at each corner from the signoff run of CI
-on a clean clone (2026-12-20 11:55 UTC, commit 6948151), written by
-``python3 -m eggstack.spectable``. The LO benches behind the gain,
+Every row of the specification has a bench, and ``doc/spec_table.rst`` gives
+the worst figure of each row at each corner from the last signoff run of CI,
+written by ``python3 -m eggstack.spectable``. ``doc/bench_figures.rst``
+(``python3 -m eggstack.benchtable``) gives the other figures that each bench
+printed in the same run, place by place. The LO benches behind the gain,
 phase, IIP3, P1dB and supply rows are described in LO benches on the
-schematic. On the schematic the cell meets s11, lo_low, lo_high, the
-start-up rows and supply_current, and misses the conversion gain by 3 to
-12 dB. The IIP3 rows are missed at tt and slow at the two-tone bench's 20 ps
-step, which reads the IM3 products too high to settle them. The phase error
-is met at tt and fast and in five of the ten mismatch samples. It reads near
-180 degrees wherever the QVCO starts in its other quadrature mode (slow and
-three samples), and 5.2 and 8.3 degrees in two samples whose IF paths are
-mismatched.
+schematic.
 
-Conversion gain against the start point
----------------------------------------
+On the schematic the cell meets s11, lo_low, lo_high, the start-up rows,
+supply_current and phase_error at every corner, and every mismatch sample
+leaves its wrong-sense start for the port table's sense. It misses the
+conversion gain and the phase error in some mismatch samples, and the two-tone
+bench prints no IIP3, because its drift limit refuses the records where the RF
+pushes the LO. ``signoff/pending`` holds each of these with its figures.
 
-The start point predicts 26.7 dB of conversion gain per channel at tt, and
-the conversion bench reads 17.4 to 17.5 dB there (signoff run of 2026-12-20 11:01 UTC, commit 653283a), so the prediction
-misses by about 9 dB, far outside the 1 dB that the plan holds it to (Design
-review findings, R5). To see where the gain goes, we ran the conversion bench
-at tt once more with the currents of the degeneration coils Ls and of the I
-tank's coils recorded beside its usual vectors (the bench's deck with six
-more saves, 2026-12-20, commit 1359810 with the fixed step). The run landed
-in the port table's mode and read 17.45 dB. Its gain splits into three
-factors, each against the start point's model.
+Conversion gain
+---------------
 
-.. list-table:: Conversion gain at tt, bench against the start point
-   :header-rows: 1
-
-   * - Stage
-     - Bench
-     - Start point
-     - Difference (dB)
-   * - LNA: differential current in Ls per differential pin voltage
-     - 43.4 mS
-     - 65 mS
-     - -3.5
-   * - Commutation: 3 MHz current in the I tank's coils per RF current in Ls
-     - 0.114
-     - 0.247 (1/pi, IF transfer 0.80, commutation 0.97)
-     - -6.7
-   * - IF load: IF voltage per coil current, with the IF pole
-     - 1514 ohm
-     - 1345 ohm (1620 ohm, pole 0.83 at 3 MHz)
-     - +1.0
-   * - Conversion gain
-     - 17.45 dB
-     - 26.7 dB
-     - -9.2
-
-The current in Ls is the LNA's source current, which also carries the gate
-current through Cgs and Cex, about 7 % of the drain current in quadrature,
-so the LNA row reads about 0.6 dB high and the commutation row as much low.
-
-Most of the gap is in the commutation. The start point models the switches
-as a quad driven by a full swing and counts only the IF current that returns
-through overlapping switches. In the cell each LNA drain feeds four switches,
-two in each quad, whose gates are the tank nodes of the two cores. The LO at
-those gates is a sine of about 0.35 V per side on a gate with almost no DC
-overdrive (the switches' margin is -57 to -82 mV at the DC point, Start point
-(eggstack hand), section DC column), so for much of each period two or more
-switches conduct at once and the RF current divides between the quads and
-between the two sides of each quad instead of being steered. The capacitance
-at the LNA drains (the switches' sources and the LNA's drain junctions) takes
-part of the RF current as well. We have not split the commutation loss
-between these causes. The LNA's transconductance is 3.5 dB below the model's,
-which assumes the input Q of 2.5 at every corner. The two QVCO modes differ in
-gain as well: runs in the other mode read 15.2 to 15.3 dB at tt (LO benches on
-the schematic, section The two QVCO modes).
-
-The gain is the row the search must recover, and these three factors say
-where: a larger LO swing at the switch gates or a higher switch bias, fewer
-or smaller switches per drain, and an LNA with more transconductance at the
-same input Q.
+The start point predicts more conversion gain than the conversion bench
+reads, at every corner (Start point (eggstack hand), section Start point,
+against Specification table on the schematic). On the first whole schematic,
+where the I and Q quads shared the LNA drains, the gap at tt was about 9 dB,
+and ammeters on the branches showed most of it in the commutation: the
+switches of both quads on one drain tied the mixer outputs into a ring in
+which the IF current circulated (The QLMV cell, section Split LNA drains).
+With the drains split that ring is gone. What remains is the overlap of the
+two switches of one pair near the LO's crossings, which the start point's
+gain model does not hold yet; the model of the commutation over the LO cycle
+is the next step (plan:proof:gain_hand in ``signoff/pending``).
 
 Documents
 ---------
@@ -150,6 +104,10 @@ Each part of the cell gets a document of its own as it is built.
    * - Specification table on the schematic
      - doc/spec_table.rst
      - Every row at each corner from the last signoff run (generated)
+   * - Bench figures on the schematic
+     - doc/bench_figures.rst
+     - The figures each bench printed at every corner, lscale and mismatch
+       sample of the last signoff run (generated)
    * - Design review findings
      - doc/design_review.rst
      - The findings of the reviews of the plan, and the test or run that carries

@@ -279,11 +279,11 @@ and each corner, at VTUNE 0 and 1.2 V, the model gives two pairs of figures:
 
 The sense pair is the least width on the 5 um grid whose port-table sense has
 at least 1.3 times the amplitude of the other sense at every corner and both
-VTUNE ends (sense_amplitude_ratio). The rule comes from wrong-sense starts on
-the schematic: with 70 um cores and a 3 kohm lag, 12.5 um pairs stayed in the
-wrong sense at fast and 15 um pairs left it, where the model's ratio at fast is
-1.19 and 1.23. A pair two thirds of the chosen width still left the wrong sense
-at fast in the same bench, so the rule keeps about that margin.
+VTUNE ends (sense_amplitude_ratio). The rule is set from the sense study (The
+QLMV cell, section Rotation sense, with its table): beside the design point's
+cores the model's least ratio at fast is about 1.22 for the narrowest pair that
+left the wrong sense there, and the rule's 1.3 asks for a pair half as wide
+again.
 
 The core is then widened in 5 um steps, the sense pair chosen again each time,
 until the least small-signal loop gain at slow, over every lscale and VTUNE 0

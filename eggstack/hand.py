@@ -516,8 +516,12 @@ def snap(value, grid=0.01):
     return round(round(value / grid) * grid, 6)
 
 
-def solve(spec, chars, tank):
-    """Sizes and predictions of the start point."""
+def solve(spec, chars, tank, widths=None):
+    """Sizes and predictions of the start point.
+
+    widths, a (core, sense pair) width in um, takes the place of the solver's own choice of both, for
+    studies of the sense pair around the start point.
+    """
     hand = spec.hand
     point = Point()
     sizes = point.sizes
@@ -660,16 +664,23 @@ def solve(spec, chars, tank):
     # sense pair in place
     sizes["sense_w_um"] = 0.0
     share(1.0, 0.0)
-    width = width_at_gm_over_id(spec, tt.sweeps["core"], sizes["side_current"], "core_gm_over_id", "core_w_um")
-    core_w = FINGER_UM * max(1, round(width / FINGER_UM))
-    while True:
-        sense_w, loop_gain = size_qvco(core_w)
-        if loop_gain[0] >= hand["core_loop_gain"] or core_w + FINGER_UM > spec.bounds["core_w_um"][1]:
-            break
-        core_w += FINGER_UM
+    if widths is not None:
+        share(*widths)
+        size_core(widths[0])
+        size_sense(widths[1])
+        loop_gain = slow_loop_gain(spec, slow, sizes, tank)
+    else:
+        width = width_at_gm_over_id(spec, tt.sweeps["core"], sizes["side_current"], "core_gm_over_id",
+                                    "core_w_um")
+        core_w = FINGER_UM * max(1, round(width / FINGER_UM))
+        while True:
+            sense_w, loop_gain = size_qvco(core_w)
+            if loop_gain[0] >= hand["core_loop_gain"] or core_w + FINGER_UM > spec.bounds["core_w_um"][1]:
+                break
+            core_w += FINGER_UM
     if loop_gain[0] < hand["core_loop_gain"]:
-        point.notes.append(f"the small-signal loop gain at slow is {loop_gain[0]:.2f} with the widest core "
-                           f"of [bounds] core_w_um, below {hand['core_loop_gain']}")
+        point.notes.append(f"the small-signal loop gain at slow is {loop_gain[0]:.2f} with "
+                           f"{sizes['core_w_um']:g} um cores, below {hand['core_loop_gain']}")
     sizes["loop_gain_slow"] = loop_gain
     stage = tt.sweeps["core"].at_current(sizes["side_current"], sizes["core_w_um"] + sizes["sense_w_um"])
     sizes["source_cap"] = 5 * stage["gm"] / omega_lo

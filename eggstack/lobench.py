@@ -334,6 +334,40 @@ def iip3_proof(iip3_dbm, p1db_dbm, *, source):
     return difference
 
 
+def sense(folder):
+    """The rotation sense that one run of benches/sense.sp settles in, after its wrong-sense start.
+
+    Over the run's last stretch the Q tank must lead the I tank by 90 degrees within
+    START_TOLERANCE_DEG (sense 1, the port table's) or lag it by as much (sense 0, the start's);
+    any other phase, or no LO, has not settled and fails.
+    """
+    folder = Path(folder)
+    par = folder / "sense.par"
+    settings = read_settings(par, ["lo_target_hz", "inject_stop", "last_start", "last_stop"])
+    start_phase = _start(folder, par, settings)
+    path = folder / START_RECORD
+    time, lo, loq = lofit.read_record(path, START_VECTORS)
+    begin, stop = settings["last_start"], settings["last_stop"]
+    if not (settings["inject_stop"] <= begin < stop):
+        raise EggstackError(par, f"last_start {begin:g} s and last_stop {stop:g} s do not make a stretch after "
+                                 f"the injection")
+    if time[-1] < stop * (1 - 1e-6):
+        raise EggstackError(path, f"ends at {time[-1] * 1e9:.6g} ns, before last_stop at {stop * 1e9:.6g} ns")
+    inside = (time >= begin) & (time <= stop)
+    (_, lo_hz), = lofit.lo_frequency(time[inside], lo[inside], stop - begin, source=path)
+    tanks = [lofit.fit_tones(time[inside], tank[inside], [lo_hz], source=path).tones[0] for tank in (lo, loq)]
+    phase = lofit.signed_phase(*tanks)
+    if abs(phase + WRONG_SENSE_DEG) <= START_TOLERANCE_DEG:
+        settled = 1
+    elif abs(phase - WRONG_SENSE_DEG) <= START_TOLERANCE_DEG:
+        settled = 0
+    else:
+        raise EggstackError(path, f"the QVCO has not settled in either sense: the Q tank leads the I tank by "
+                                  f"{phase:.1f} degrees at the end of the run")
+    return {"start_q_phase_deg": start_phase, "end_q_phase_deg": phase, "lo_mhz": lo_hz / 1e6,
+            "lo_peak_v": tanks[0].amplitude, "sense": settled}
+
+
 # A run in the port table's sense reads a small phase error and one in the other sense
 # reads near 180 degrees, so half of 90 degrees tells them apart with room for mismatch.
 SENSE_TOLERANCE_DEG = 45.0
@@ -347,7 +381,7 @@ def wrong_sense(phase_errors, *, source):
     return [place for place, value in phase_errors.items() if abs(value) >= SENSE_TOLERANCE_DEG]
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression}
+BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression, "sense": sense}
 
 
 def main(argv=None):

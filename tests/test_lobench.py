@@ -411,6 +411,71 @@ def test_wrong_sense_of_a_missing_figure_fails():
         lobench.wrong_sense({"tt": 0.2, "slow": float("nan")}, source="values.csv")
 
 
+# the sense bench
+
+SENSE_STOP = 400e-9
+SENSE_LAST = 100e-9
+
+
+def sense_run(folder, end_phase_deg, amplitude=0.4, **settings):
+    """A sense run: wrong-sense drive until INJECT_STOP, then the LO 1 MHz off its target at end_phase_deg."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = grid(0.0, SENSE_STOP)
+    driven = time <= INJECT_STOP
+    angle = np.where(driven, 2 * np.pi * LO * time, 2 * np.pi * (LO + 1e6) * time)
+    lead = np.radians(np.where(driven, -90.0, end_phase_deg))
+    level = np.where(driven, 0.5, amplitude)
+    vectors = {"lo": level * np.cos(angle), "loq": level * np.cos(angle + lead)}
+    write_record(folder / lobench.START_RECORD, time, vectors, lobench.START_VECTORS)
+    values = {"lo_target_hz": LO, "inject_stop": INJECT_STOP, "last_start": SENSE_STOP - SENSE_LAST,
+              "last_stop": SENSE_STOP, **settings}
+    (folder / "sense.par").write_text("".join(f"{name} = {value:.10g}\n" for name, value in values.items()))
+    return folder
+
+
+@pytest.mark.parametrize("end_phase, settled", [(90.0, 1), (-90.0, 0)])
+def test_sense_reads_the_settled_sense(tmp_path, end_phase, settled):
+    figures = lobench.sense(sense_run(tmp_path, end_phase))
+    assert figures["sense"] == settled
+    assert figures["end_q_phase_deg"] == pytest.approx(end_phase, abs=0.1)
+    assert figures["start_q_phase_deg"] == pytest.approx(-90, abs=0.1)
+    assert figures["lo_mhz"] == pytest.approx((LO + 1e6) / 1e6, abs=1e-3)
+    assert figures["lo_peak_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("end_phase, settled", [(90 + 0.9 * TOLERANCE, 1), (90 - 0.9 * TOLERANCE, 1),
+                                                (-90 + 0.9 * TOLERANCE, 0), (-90 - 0.9 * TOLERANCE, 0)])
+def test_sense_just_inside_its_tolerance(tmp_path, end_phase, settled):
+    assert lobench.sense(sense_run(tmp_path, end_phase))["sense"] == settled
+
+
+@pytest.mark.parametrize("end_phase", [90 - 1.1 * TOLERANCE, -90 + 1.1 * TOLERANCE, 180.0])
+def test_sense_just_past_its_tolerance_fails(tmp_path, end_phase):
+    folder = sense_run(tmp_path, end_phase)
+    fails(lambda: lobench.sense(folder), folder / lobench.START_RECORD, "has not settled in either sense")
+
+
+def test_sense_without_an_lo_fails(tmp_path):
+    folder = sense_run(tmp_path, 90.0, amplitude=0.9 * lofit.PEAK_MIN_V)
+    fails(lambda: lobench.sense(folder), folder / lobench.START_RECORD, "no LO in the window")
+
+
+def test_sense_stretch_inside_the_injection_fails(tmp_path):
+    folder = sense_run(tmp_path, 90.0, last_start=INJECT_STOP / 2)
+    fails(lambda: lobench.sense(folder), folder / "sense.par", "do not make a stretch after the injection")
+
+
+def test_sense_record_ending_early_fails(tmp_path):
+    folder = sense_run(tmp_path, 90.0, last_stop=SENSE_STOP + 1e-9)
+    fails(lambda: lobench.sense(folder), folder / lobench.START_RECORD, "before last_stop")
+
+
+def test_sense_settings_missing_fail(tmp_path):
+    folder = sense_run(tmp_path, 90.0)
+    (folder / "sense.par").write_text("lo_target_hz = 1.57242e9\n")
+    fails(lambda: lobench.sense(folder), folder / "sense.par", "does not set inject_stop, last_start, last_stop")
+
+
 # two-tone
 
 # IM3 of each channel in dBc at 2 and 5 MHz, and the intercepts they give at -50 dBm per tone

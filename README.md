@@ -42,11 +42,17 @@ conversion, two-tone and compression benches on the whole cell's schematic at
 every corner, and the conversion bench in 10 mismatch samples; until the cell
 has a layout, its rows are judged on the schematic and stay open.
 
-Two longer runs are make targets and not part of `make test`:
+Three longer runs are make targets and not part of `make test`:
 `make tuning-sweep` (the 25-step VTUNE sweep at every corner and inductance
 scale against the tuning bench, about 3,000 core-seconds, written to
-`doc/tuning_sweep.rst`) and `make study-extracted` (the tank study on our own
-extracted netlist).
+`doc/tuning_sweep.rst`), `make sense-study` (the QVCO's sense pair at
+narrower widths against the rotation sense the cell settles in, about 1,500
+core-seconds, written to `runs/sense_study.csv` and `doc/sense_study.rst`) and
+`make study-extracted` (the tank study on our own extracted netlist).
+
+After a signoff run, `python3 -m eggstack.spectable` and
+`python3 -m eggstack.benchtable` write `doc/spec_table.rst` and
+`doc/bench_figures.rst` from its figures.
 
 ## Tools
 
