@@ -112,211 +112,32 @@ reads 270 degrees and fails.
 Figures at every corner
 -----------------------
 
-Each of the five rows of these benches is met on the schematic at every corner, and the
-stretch row noise_figure is missed at slow by 0.59 dB. S11 is worst at slow, where its
-worst point lies at the top of the band (1585 MHz). At tt and fast it lies at
-the bottom edge. The start-up time at slow is 996 ns, 4 ns inside its row.
+The worst figure of each row at each corner stands in Specification table on
+the schematic, and every figure that these benches printed, at each corner,
+lscale and sample, in Bench figures on the schematic. Both are generated from
+the last signoff run (``python3 -m eggstack.spectable`` and
+``python3 -m eggstack.benchtable``). The start point's predictions of the same
+figures are in Start point (eggstack hand), section Start point.
 
-.. list-table:: Rows at every corner (match and start-up benches in the signoff run of 2026-12-20 04:44 UTC, predictions of the start point of 2026-12-20 04:58 UTC at commit ab18eee)
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-   * - s11 (dB)
-     - at most -10
-     - -24.64
-     - -16.02
-     - -21.62
-   * - s11 predicted by the start point (dB)
-     -
-     - -26.6
-     - -17.0
-     - -19.5
-   * - noise_figure (dB), stretch
-     - at most 4
-     - 3.64
-     - 4.59
-     - 2.82
-   * - startup_time (ns)
-     - at most 1000
-     - 708
-     - 996
-     - 520
-   * - startup_residual (uA)
-     - at most 1
-     - 0.0032
-     - 0.0072
-     - 0.0043
-
-The LO rows are judged at every corner and lscale. The bench columns below are
-those of ``doc/tuning_sweep.rst`` (run of 2026-12-20 05:04 UTC, commit 3b697e7
-with changes). The signoff run's own tuning runs read the same figures within
-0.1 MHz, worst 1438.56 MHz for lo_low (tt, lscale 0.9) and 1685.41 MHz for
-lo_high (fast, lscale 1.1). The start point predicts the LO at VTUNE 1.2 V and
-0 V, beside the bench's f_low and f_high.
-
-.. list-table:: LO span (MHz): lo_low at most 1525.25, lo_high at least 1619.59
-   :header-rows: 1
-
-   * - Corner
-     - lscale
-     - f_low, bench
-     - VTUNE 1.2 V, predicted
-     - f_high, bench
-     - VTUNE 0, predicted
-   * - tt
-     - 0.9
-     - 1438.6
-     - 1457
-     - 1943.6
-     - 1994
-   * - tt
-     - 1.0
-     - 1366.4
-     - 1382
-     - 1833.8
-     - 1891
-   * - tt
-     - 1.1
-     - 1303.2
-     - 1318
-     - 1739.2
-     - 1803
-   * - slow
-     - 0.9
-     - 1413.6
-     - 1464
-     - 1946.3
-     - 2012
-   * - slow
-     - 1.0
-     - 1349.1
-     - 1389
-     - 1872.5
-     - 1908
-   * - slow
-     - 1.1
-     - 1292.3
-     - 1324
-     - 1774.2
-     - 1820
-   * - fast
-     - 0.9
-     - 1430.7
-     - 1451
-     - 1885.7
-     - 1967
-   * - fast
-     - 1.0
-     - 1354.0
-     - 1376
-     - 1777.6
-     - 1866
-   * - fast
-     - 1.1
-     - 1288.0
-     - 1312
-     - 1685.4
-     - 1779
-
-The start point predicts the LO too high everywhere. At VTUNE 1.2 V it lies
-15 to 24 MHz above the bench at tt and fast (1.1 to 1.9 %) and 32 to 50 MHz
-above at slow (2.5 to 3.6 %). At VTUNE 0 the error is larger, 50 to 64 MHz at
-tt (2.6 to 3.7 %), 36 to 66 MHz at slow (1.9 to 3.4 %) and 81 to 94 MHz at fast
-(4.3 to 5.6 %). The bench's f_low at fast is its 1.1 V point, which lies 0.7 to
-0.9 MHz below its 1.2 V point, too little to matter here. The low end of the
-band therefore has more room than predicted (87 MHz at tt, lscale 0.9, against
-the 61 MHz predicted at slow, lscale 0.9), and the high end much less (66 MHz
-at fast, lscale 1.1, against 160 MHz predicted). ``tests/test_hand.py`` holds
-the prediction against the tuning bench at tt, lscale 1, within 2 % as a strict
-expected failure, and names the cause it assumes: the solver's tank load leaves
-out the large-signal capacitance of the cross-coupled core under the LO.
-
-The input match is predicted within about 2 dB. The start point's worst S11 is
-2.0 dB lower than the bench at tt and 1.0 dB lower at slow, so it promises a
-slightly better match there, and 2.1 dB higher at fast. Both put the worst
-corner at slow. The start point does not predict the noise figure, the
-start-up time or the residual current.
-
-.. list-table:: Start-up bench at every corner (signoff run of 2026-12-20 04:44 UTC, VTUNE 0.6 V)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - settle_ns
-     - 708
-     - 996
-     - 520
-   * - LO peak, differential (V)
-     - 0.586
-     - 0.336
-     - 0.781
-   * - LO (MHz)
-     - 1398.6
-     - 1381.2
-     - 1390.8
-   * - lead of the Q core's LO (degrees)
-     - 90.13
-     - 90.0
-     - 90.13
-   * - IF offset, I and Q pair (mV)
-     - -1.18 and 0.99
-     - -0.21 and 0.23
-     - -0.50 and 1.35
-   * - slow swing at the IF outputs (mV)
-     - 2.63
-     - 1.57
-     - 4.10
-   * - residual_ua
-     - 0.0032
-     - 0.0072
-     - 0.0043
+The start point predicts the LO too high everywhere, by a few per cent, more at
+VTUNE 0 than at 1.2 V. ``tests/test_hand.py`` holds the prediction against the
+tuning bench at tt, lscale 1, within 2 % as a strict expected failure. The
+start point does not predict the noise figure, the start-up time or the
+residual current.
 
 Start-up at the slow corner
 ---------------------------
 
-At slow the LO takes 996 ns to settle, against 708 ns at tt and 520 ns at
-fast. A run of the start-up bench at slow with the bias nodes traced (a scratch
-run of 2026-12-20, folder not kept) shows that the bias and the CMFB loop come
-up slowly, and the LO with them.
-
-The replica unit charges M_b's gate and the bias decoupling from IREF alone, so
-VBT reaches 0.43 V only at 400 ns and 0.45 V at 500 ns (its DC value at slow is
-0.480 V). Until then the CMFB tails are off and VC sits near VDD, so the IF
-loads are off too. From 450 to about 900 ns the CMFB loop rings before it
-settles, with VC between 0.65 and 0.76 V, the IF outputs between 0.75 and
-1.06 V and the supply current between 0.9 and 2.8 mA, at a period of about
-100 ns. The start-up device kicks the tank during the supply ramp, when the
-cores are not yet biased, so at slow the LO grows from a weak start and
-reaches its final amplitude only near 1 us. The ringing is a weakness of the
-CMFB loop (The QLMV cell, section IF loads and common-mode feedback).
-
-We tried the variants below on the slow corner (scratch runs of 2026-12-20 on
-the same design and deck, folders not kept). None was adopted, and the
-present point keeps 4 ns of margin.
-
-.. list-table:: Variants tried at slow
-   :header-rows: 1
-
-   * - Variant
-     - settle_ns
-   * - present point (2 pF bias decoupling, 2 pF CMFB output capacitor, start-up charge l 4 um, 70 um cores, 34 um coupling PMOS)
-     - 996
-   * - bias decoupling of 0.5 pF
-     - 896
-   * - CMFB output capacitor of 5 pF, 10 pF, 0.5 pF
-     - 948, 892, 992
-   * - slower start-up charge, l 10 or 20 um
-     - 1004, or a run that failed
-   * - cores of 85 um, 100 um
-     - 1020, 1092
-   * - coupling PMOS of 51 um
-     - 932
+The start-up time is longest at slow, where the bias and the CMFB loop come up
+slowly and the LO with them. The replica unit charges VBL and VBT from IREF
+alone, with the LNA gates' DC blocks and the bias decoupling behind them, and
+until VBT is up the CMFB tails are off, VC sits near VDD and no current flows
+through the column. The start-up device's kick then comes while the cores
+carry no current, so the LO grows from its balance point once the column has
+settled. The bias kick of the start-up circuit charges VBL early and brings
+the column up before the LO is needed (The QLMV cell, section Start-up
+circuit). The CMFB loop still rings once the column starts, which is an open
+design item (The QLMV cell, section IF loads and common-mode feedback).
 
 The tuning sweep
 ----------------

@@ -109,18 +109,8 @@ def make(spec=SPEC, run=None):
 
 def main(argv=None):
     """python3 -m eggstack.benchtable [OUT] [--spec DIR] [--run "NAME"]."""
-    argv = list(sys.argv[1:] if argv is None else argv)
-    options = {"--spec": SPEC, "--run": None}
-    for option in options:
-        if option in argv:
-            at = argv.index(option)
-            if at + 1 >= len(argv):
-                print(f"eggstack.benchtable: {option} needs a value", file=sys.stderr)
-                return 2
-            options[option] = argv[at + 1]
-            del argv[at:at + 2]
-    return fragment_main(lambda: make(spec=options["--spec"], run=options["--run"]), argv, OUT)
-
+    argv = sys.argv[1:] if argv is None else argv
+    return fragment_main(make, argv, OUT, {"--spec": SPEC, "--run": None}, "eggstack.benchtable")
 
 if __name__ == "__main__":
     sys.exit(main())

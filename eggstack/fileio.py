@@ -22,13 +22,26 @@ def write_atomic(path, text):
         raise
 
 
-def fragment_main(make, argv, default):
-    """Command line of a document generator: make() returns the text, written to argv[0] or default."""
+def fragment_main(make, argv, default, options=None, program="eggstack"):
+    """Command line of a document generator: make(**options) returns the text, written to argv[0] or default.
+
+    options maps each '--name' the command takes to its default; make receives them as name=value.
+    """
     from eggstack.errors import EggstackError
 
+    argv = list(argv)
+    options = dict(options or {})
+    for option in options:
+        if option in argv:
+            at = argv.index(option)
+            if at + 1 >= len(argv):
+                print(f"{program}: {option} needs a value", file=sys.stderr)
+                return 2
+            options[option] = argv[at + 1]
+            del argv[at:at + 2]
     out = Path(argv[0]) if argv else default
     try:
-        text = make()
+        text = make(**{option.lstrip("-"): value for option, value in options.items()})
     except EggstackError as error:
         print(f"eggstack: {error}", file=sys.stderr)
         return 1

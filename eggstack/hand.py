@@ -1031,19 +1031,12 @@ def report(spec, chars, point):
 
     out.append("\nRotation senses at lscale 1: small-signal at the DC point, and fully switching")
     rows = []
+    columns = (("f_small_right", 1e-6, "{:.0f}"), ("g_small_right", 1e3, "{:.2f}"), ("f_small_wrong", 1e-6, "{:.0f}"),
+               ("g_small_wrong", 1e3, "{:.2f}"), ("f_right", 1e-6, "{:.0f}"), ("amplitude_right", 1, "{:.2f}"),
+               ("f_wrong", 1e-6, "{:.0f}"), ("amplitude_wrong", 1, "{:.2f}"), ("ratio", 1, "{:.2f}"))
     for row in predicted["senses"]:
-        def mhz(key):
-            return "none" if row[key] is None else f"{row[key] / 1e6:.0f}"
-
-        def ms(key):
-            return "none" if row[key] is None else f"{row[key] * 1e3:.2f}"
-
-        def volts(key):
-            return "none" if row[key] is None else f"{row[key]:.2f}"
-        rows.append([row["corner"], f"{row['vtune']:g}", mhz("f_small_right"), ms("g_small_right"),
-                     mhz("f_small_wrong"), ms("g_small_wrong"), mhz("f_right"), volts("amplitude_right"),
-                     mhz("f_wrong"), volts("amplitude_wrong"),
-                     "none" if row["ratio"] is None else f"{row['ratio']:.2f}"])
+        rows.append([row["corner"], f"{row['vtune']:g}"] +
+                    ["none" if row[key] is None else form.format(row[key] * scale) for key, scale, form in columns])
     out.append(table(["corner", "VTUNE", "f right", "G right (mS)", "f wrong", "G wrong (mS)", "f right, LO",
                       "peak right (V)", "f wrong, LO", "peak wrong (V)", "ratio"], rows))
 

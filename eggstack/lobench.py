@@ -1,8 +1,8 @@
-"""Figures of the conversion, twotone and compression benches from their records.
+"""Figures of the conversion, twotone, compression and sense benches from their records.
 
-Each of these decks trims the free-running LO to its target, records the
-tank and IF voltages with wrdata and writes its settings, one 'name = value'
-a line, beside the record. This module reads both from the run's folder,
+The first three decks trim the free-running LO to its target, record the
+tank and IF voltages with wrdata and write their settings, one 'name = value'
+a line, beside the record; the sense bench records the tanks of a free run. This module reads both from the run's folder,
 judges the LO over the record and prints the bench's figures in the same form.
 signoff runs it as the bench's post step; a missing, short or garbled record
 makes it exit non-zero with the file and the cause.
@@ -354,7 +354,8 @@ def sense(folder):
     if time[-1] < stop * (1 - 1e-6):
         raise EggstackError(path, f"ends at {time[-1] * 1e9:.6g} ns, before last_stop at {stop * 1e9:.6g} ns")
     inside = (time >= begin) & (time <= stop)
-    (_, lo_hz), = lofit.lo_frequency(time[inside], lo[inside], stop - begin, source=path)
+    span = time[inside][-1] - time[inside][0]
+    (_, lo_hz), = lofit.lo_frequency(time[inside], lo[inside], span, source=path)
     tanks = [lofit.fit_tones(time[inside], tank[inside], [lo_hz], source=path).tones[0] for tank in (lo, loq)]
     phase = lofit.signed_phase(*tanks)
     if abs(phase + WRONG_SENSE_DEG) <= START_TOLERANCE_DEG:

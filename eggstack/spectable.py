@@ -121,17 +121,9 @@ def main(argv=None):
     --values reads another signoff run's table, such as a CI clone's, and --run
     names that run when it is not the one of this tree.
     """
-    argv = list(sys.argv[1:] if argv is None else argv)
-    options = {"--values": VALUES, "--run": None}
-    for option in options:
-        if option in argv:
-            at = argv.index(option)
-            if at + 1 >= len(argv):
-                print(f"eggstack.spectable: {option} needs a value", file=sys.stderr)
-                return 2
-            options[option] = argv[at + 1]
-            del argv[at:at + 2]
-    return fragment_main(lambda: make(values_path=options["--values"], run=options["--run"]), argv, OUT)
+    argv = sys.argv[1:] if argv is None else argv
+    return fragment_main(lambda values, run: make(values_path=values, run=run), argv, OUT,
+                         {"--values": VALUES, "--run": None}, "eggstack.spectable")
 
 
 if __name__ == "__main__":

@@ -417,10 +417,14 @@ SENSE_STOP = 400e-9
 SENSE_LAST = 100e-9
 
 
-def sense_run(folder, end_phase_deg, amplitude=0.4, **settings):
-    """A sense run: wrong-sense drive until INJECT_STOP, then the LO 1 MHz off its target at end_phase_deg."""
+def sense_run(folder, end_phase_deg, amplitude=0.4, offset=0.0, **settings):
+    """A sense run: wrong-sense drive until INJECT_STOP, then the LO 1 MHz off its target at end_phase_deg.
+
+    offset moves every sample but the last off the step grid, as ngspice's step rarely lands on last_start.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     time = grid(0.0, SENSE_STOP)
+    time[1:-1] += offset
     driven = time <= INJECT_STOP
     angle = np.where(driven, 2 * np.pi * LO * time, 2 * np.pi * (LO + 1e6) * time)
     lead = np.radians(np.where(driven, -90.0, end_phase_deg))
@@ -441,6 +445,10 @@ def test_sense_reads_the_settled_sense(tmp_path, end_phase, settled):
     assert figures["start_q_phase_deg"] == pytest.approx(-90, abs=0.1)
     assert figures["lo_mhz"] == pytest.approx((LO + 1e6) / 1e6, abs=1e-3)
     assert figures["lo_peak_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_sense_stretch_off_the_step_grid(tmp_path):
+    assert lobench.sense(sense_run(tmp_path, 90.0, offset=0.3 * STEP))["sense"] == 1
 
 
 @pytest.mark.parametrize("end_phase, settled", [(90 + 0.9 * TOLERANCE, 1), (90 - 0.9 * TOLERANCE, 1),
