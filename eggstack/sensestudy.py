@@ -80,15 +80,19 @@ def study(widths=None, build=BUILD):
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         futures = [(width, corner, ratio, pool.submit(run_one, corner, cells, folder))
                    for width, corner, cells, ratio, folder in jobs]
-        results = [(width, corner, ratio, *future.result()) for width, corner, ratio, future in futures]
+        results = [(width, corner.name, ratio, *future.result()) for width, corner, ratio, future in futures]
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    name = commit()
-    return [{"date": date, "commit": name, "corner": corner.name, "core_w_um": f"{core_w:g}",
+    return record_rows(results, core_w, date, commit())
+
+
+def record_rows(results, core_w, date, name):
+    """Rows of runs/sense_study.csv from (width, corner, least ratio, figures, core-seconds) of each run."""
+    return [{"date": date, "commit": name, "corner": corner, "core_w_um": f"{core_w:g}",
              "sense_w_um": f"{width:g}", "least_ratio": f"{ratio:.3f}",
              "start_q_phase_deg": f"{figures['start_q_phase_deg']:.1f}",
              "end_q_phase_deg": f"{figures['end_q_phase_deg']:.1f}", "sense": f"{figures['sense']}",
              "core_seconds": f"{seconds:.1f}"}
-            for width, corner, ratio, (figures, seconds) in results]
+            for width, corner, ratio, figures, seconds in results]
 
 
 def append(rows, record=RECORD):

@@ -65,3 +65,15 @@ def test_empty_record_fails(tmp_path):
     path = tmp_path / "sense_study.csv"
     path.write_text(",".join(sensestudy.FIELDS) + "\n")
     fails(lambda: sensestudy.last_run(path), path, "holds no run")
+
+
+def test_rows_of_finished_runs_go_to_the_record(tmp_path):
+    settled = {"start_q_phase_deg": -84.56, "end_q_phase_deg": 90.04, "sense": 1}
+    unsettled = {"start_q_phase_deg": float("nan"), "end_q_phase_deg": float("nan"), "sense": "unsettled"}
+    rows = sensestudy.record_rows([(20.0, "fast", 1.2214, settled, 101.25), (10.0, "tt", 1.1, unsettled, 99.0)],
+                                  95.0, "2026-12-20 21:00", "abc1234")
+    assert rows[0] == row(20, "fast", "1", ratio="1.221") | {"start_q_phase_deg": "-84.6",
+                                                               "end_q_phase_deg": "90.0", "core_seconds": "101.2"}
+    assert rows[1]["sense"] == "unsettled" and rows[1]["end_q_phase_deg"] == "nan"
+    path = record(tmp_path, rows)
+    assert sensestudy.last_run(path) == rows

@@ -39,8 +39,10 @@ which runs pytest, builds the layout and the extraction, runs
 (`pytest -m after_signoff`), and prints `signoff/pending`, the list of what is
 not met or not built yet. Sign-off runs the match, tuning, start-up,
 conversion, two-tone and compression benches on the whole cell's schematic at
-every corner, and the conversion bench in 10 mismatch samples; until the cell
-has a layout, its rows are judged on the schematic and stay open.
+every corner, and the conversion bench in 10 mismatch samples. The conversion,
+two-tone and compression benches start the QVCO in the wrong rotation sense, so
+every phase figure shows that the cell leaves it. Until the cell has a layout,
+its rows are judged on the schematic and stay open.
 
 Three longer runs are make targets and not part of `make test`:
 `make tuning-sweep` (the 25-step VTUNE sweep at every corner and inductance
