@@ -149,23 +149,19 @@ VTUNE at 0 for 200 ns and then steps it by 50 mV every 80 ns to 1.2 V, 25 steps
 in one transient at a 5 ps maximum step without warp correction. It is not
 part of ``make test``.
 
-At tt the LO falls with VTUNE at every step except above 1 V, where it climbs
-back by 0.08 to 0.18 MHz. This is the fall of the varactor curve of Design
-review findings, R7. At fast it climbs back by 0.66 to 0.84 MHz, and the
-tuning bench's 1.2 V point reads 0.7 to 0.9 MHz above its 1.1 V point in the
-signoff run. At slow the first steps are irregular. At lscale 0.9 the first
-four steps read 1945, 1874, 1991 and 1830 MHz, so the LO rises by 117 MHz
-between 0.05 and 0.1 V. At lscale 1.0 the differential peak drops to 0.13 V
-at VTUNE 0.15 to 0.25 V, and the LO jumps from 1474 to 1387 MHz between 0.45
-and 0.5 V. At lscale 1.1 the slow corner tunes steadily with a least peak of
-0.38 V. The VCO gain thus changes sign somewhere in VTUNE at every corner,
-and this stays open under plan:check:varactor_fold in ``signoff/pending``.
+In the run of the table below the LO falls with VTUNE at every step but at the
+ends of the range. At tt it climbs back by 0.09 to 0.14 MHz above 1.1 V, and at
+fast by 0.86 to 1.02 MHz above 1 V; this is the fall of the varactor curve of
+Design review findings, R7. At slow it climbs by 0.23 to 3.88 MHz between
+VTUNE 0 and 0.05 V, most at lscale 0.9, and falls steadily from there, with a
+least peak of 0.15 V at lscale 0.9 near 1.2 V. The VCO gain thus changes sign
+near one end of VTUNE at every corner, and this stays open under
+plan:check:varactor_fold in ``signoff/pending``.
 
-The three-point bench sees neither the small rise at tt nor the irregular
-steps at slow, because it reads only VTUNE 0, 1.1 and 1.2 V. Its f_low and f_high lie 0.0 to 0.8 MHz above the sweep's at every
-corner and lscale but one. At slow, lscale 0.9, its f_high is 1946.3 MHz, read
-at VTUNE 0, while the sweep's greatest reading, 1990.5 MHz, falls on the
-irregular step at 0.1 V. There the bench's figure is the lower one, so
+The three-point bench reads only VTUNE 0, 1.1 and 1.2 V. Its f_low and f_high
+lie within 0.6 MHz of the sweep's at every corner and lscale but one: at slow,
+lscale 0.9, the sweep's greatest reading falls at VTUNE 0.05 V, 3.3 MHz above
+the bench's f_high at VTUNE 0. There the bench's figure is the lower one, so
 lo_high is judged on the safe side.
 
 .. include:: tuning_sweep.rst

@@ -13,15 +13,9 @@ its tables as ``doc/start_point.rst`` (section Start point below). The search
 (``eggstack size``, not built yet) is to start from this point.
 
 Each rule below is what ``eggstack/hand.py`` does, in the order in which it
-does it. The sizes quoted are those of ``design/qlmv.toml`` as the run of
-section Start point wrote it (2026-12-20 04:58 UTC, commit ab18eee). Some
-resistances, capacitances and coil figures are held in the design file only as
-drawn dimensions. Those quoted are the solver's own values from a rerun of the
-solver into ``/tmp`` on 2026-12-20 at 04:09 UTC at commit e1f40fa. The rules
-changed since then (the coupling bias and PMOS, the core width, lo_peak_v and
-the coil sheet corners) leave the LNA, the tail, the IF loads and the CMFB as
-they were at tt, and the text says where a figure of that rerun is quoted for
-a part that has changed.
+does it. The sizes quoted are those of ``design/qlmv.toml``, which the run of
+section Start point wrote, some of them rounded; resistances and capacitances
+are held in the design file only as drawn dimensions.
 
 Device characterisation
 -----------------------
@@ -147,15 +141,15 @@ point, and its drain-source drop there must be 70 mV. The switch unit sits with
 its gate at the tank DC and its source at the LNA drain, so its gate-source
 voltage (0.51 V) and its body effect are those of the cell. The width is the
 tail current over eight, over 70 mV, over the unit's current per um at that
-drop, rounded to 5 um fingers. The design point has 145 um in 29 fingers.
+drop, rounded to 5 um fingers. The design point has 150 um in 30 fingers.
 
 Input match
 ~~~~~~~~~~~
 
 The total gate-source capacitance of each half follows from the input Q of 2.5
 at the RF, C = 1 / (2 w Q Rs) with Rs = 50 ohm, or 0.404 pF. Cex is that total
-less the device's own Cgs, which is 0.119 pF at the design point, so Cex is
-0.285 pF. The DC block's reactance at the RF is half of Rs, 25 ohm (4.04 pF),
+less the device's own Cgs, about 0.12 pF at the design point, so Cex is
+about 0.28 pF. The DC block's reactance at the RF is half of Rs, 25 ohm (4.04 pF),
 and the gate bias rppd from VBL is 20 kohm. Both come from the [hand] table
 (block_x_over_rs and lna_gate_bias_kohm).
 
@@ -195,10 +189,10 @@ chooses again.
      - L
      - Series R
    * - Lg, each half
-     - w 6 um, s 2.1 um, d 164.93 um, 8 turns
-     - 290 um
-     - 20.8 nH
-     - 22.8 ohm
+     - w 6 um, s 2.1 um, d 166.49 um, 8 turns
+     - 292 um
+     - 21.0 nH
+     - 22.9 ohm
    * - Ls, each half
      - w 12 um, s 2.1 um, d 108.29 um, 2 turns
      - 161 um
@@ -215,13 +209,13 @@ Tail and level shift
 ~~~~~~~~~~~~~~~~~~~~
 
 M_b's replica unit has k fingers of the LNA's finger width per reference
-current, and M_b has 2 x 53 x k fingers. For k from 1 to 4, VBT is the
+current, and M_b has 2 x 54 x k fingers. For k from 1 to 4, VBT is the
 gate-source voltage of the k-finger unit at IREF at tt, and the shift
 resistance is set so that the tail node lands at 0.20 V at tt. It is VBT plus
 the replica's gate-source voltage less the LNA device's at its own current,
 less 0.20 V, over IREF. The solver takes the least k for which M_b keeps a
 vds - vdsat margin of 40 mV at the slow corner. The design point has k = 3, so
-M_b has 318 fingers (1033.5 um), and the shift is 13.97 kohm. The bias scheme
+M_b has 324 fingers (1053 um), and the shift is 13.97 kohm. The bias scheme
 itself is described in The QLMV cell, section Bias.
 
 IF loads
@@ -232,8 +226,8 @@ whose vdsat at a quarter of the tail current at the slow corner leaves the
 planned 0.24 V source-drain voltage with a 50 mV margin. The load resistor per
 side then brings the IF load at tt to the 2 kohm per side of the [hand] table
 (if_load_ohm), with the PMOS output resistance and half of the specified
-20 kohm across counted in parallel. The design point has 320 um loads and
-5.22 kohm resistors.
+20 kohm across counted in parallel. The design point has 330 um loads and
+5.31 kohm resistors.
 
 Cores, coupling devices and sense pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -357,67 +351,53 @@ Conversion gain
 
 The gain per channel starts from Gm R / pi, where Gm is the drain current per
 pin volt from the nodal model at the RF, and R is the IF load per side at the
-corner (load resistor, PMOS output resistance and half of the 20 kohm across).
-R is 2.00 kohm at tt, 2.06 kohm at slow and 1.85 kohm at fast, because the
-load resistor follows the rppd spread and the PMOS output resistance its
-corner. Three losses come off it.
+corner (load resistor, PMOS output resistance and half of the 20 kohm across),
+which follows the rppd spread and the PMOS output resistance of its corner.
+Three losses come off it.
 
-* IF transfer. The core's common-gate input resistance,
-  (1 + R gds) / (gm + gmb + gds), is set against the shunt of the switches
-  between the two mixer outputs. The shunt is averaged over 64 phases of an LO
-  of 0.70 V differential peak (lo_peak_v), with the two switches of each path
-  in series and two paths in parallel. The transfer is the share of the IF current that
-  passes up through the two cores.
+* IF transfer. The common-gate input resistance of the core and sense devices
+  together, (1 + R gds) / (gm + gmb + gds), is set against the shunt of the
+  switches between the two mixer outputs. The shunt is averaged over 64 phases
+  of an LO of 0.70 V differential peak (lo_peak_v), with the two switches of
+  each path in series and two paths in parallel. The transfer is the share of
+  the IF current that passes up through the cores.
 * IF pole. The coil is a short at the IF, so each IF output carries the
   capacitance of its A node and of its tank node. The A node holds the bypass,
   the specified 1 pF and the PMOS drain, and the tank node holds the tank
   side's fixed load and the mean of its varactor branch at VTUNE 0 and 1.2 V.
-  The solver counts this capacitance at each corner. Below the gate coupling
-  corner the opposite side's voltage reaches each core gate through the
-  coupler and its bias resistor, so the core presents a negative capacitance
-  gm R_bias C_coupler at the A node. The pole is set by R and the IF output's
-  capacitance less that negative capacitance, and the loss is its magnitude at
-  3 MHz. The pole lies at 4.5 MHz at tt, 4.0 MHz at slow and 5.4 MHz at fast.
-  In the solver's rerun at commit e1f40fa the capacitance at tt was 24.1 pF,
-  22.7 pF of it at the A node, and the core took 6.5 pF off. The A node, the
-  core and its coupler are the same at the present point, whose pole lies
-  where it did then.
+  Below the gate coupling corner the opposite side's voltage reaches each core
+  gate through the coupler and its bias resistor, so the core presents a
+  negative capacitance gm R_bias C_coupler at the A node. The pole is set by R
+  and the IF output's capacitance less that negative capacitance, and the loss
+  is its magnitude at 3 MHz.
 * Commutation, a fixed 0.3 dB from the specification file.
 
-The predicted gain is 26.7 dB at tt and 28.6 dB at fast, which meets the 25 dB
-of the gain rows, but 24.6 dB at slow, 0.4 dB short of them. The search must
-find the missing gain at slow among Lg, Cex, the IF load and the current.
-Against the point of commit e1f40fa the IF transfer loses less (1.4 to 2.2 dB
-against 2.3 to 3.6 dB), because the switches are now taken under the larger LO
-of lo_peak_v. Gm at slow is lower (39.3 against 45.2 mS) and at fast higher
-(69.2 against 61.7 mS), because the LNA coils take their corner's sheet.
+The start point's table of the conversion gain gives each factor at every
+corner. The model has no commutation over the LO cycle yet: the overlap of the
+two switches of a pair near the LO's crossings, and the gap where neither
+conducts, are not in it, and it reads several dB above the conversion bench
+(plan:proof:gain_hand in ``signoff/pending``).
 
 The solver also predicts the least real part of each IF side's impedance. It
 takes the corner's load per side and IF output capacitance, as in the gain, and
 the core's current through the gate coupling of the opposite side, at 10 points
-per decade from 1 kHz to 25.1 MHz and at 30 MHz. The least value lies at
-30 MHz at every corner, 15 ohm at slow to 36 ohm at fast.
+per decade from 1 kHz to 25.1 MHz and at 30 MHz.
 
 S11 with Ls halved
 ~~~~~~~~~~~~~~~~~~
 
 At each corner the solver rebuilds the input half with the corner's device,
 its MIM and rppd spread and the coil resistance at the corner's temperature
-and sheet, and reads the worst S11 over 1565 to 1585 MHz against 50 ohm per half. It then
-halves the model inductance of Ls, keeping its resistance, and reads the
-worst S11 again. The fault is caught at a corner only where that figure is
-above the -10 dB of the s11 row.
-
-With Ls halved the predicted worst S11 is -20.0 dB at tt, -23.6 dB at slow and
--12.6 dB at fast, so the fault is predicted to be missed at every corner.
-Nearly half of the 50 ohm comes from the coils' resistance (22.8 ohm in Lg and
-1.8 ohm in Ls at tt), which halving Ls leaves in place. At slow the halved
-figure is even better than the nominal -17.0 dB, because the nominal match
-there sits high in Re Zin and low in w0, and a smaller Ls moves both toward the
-centre. The Ls-halved fault is therefore a listed miss (Design review
-findings, D4). The fault is planted as ls_halved, and the match bench misses
-it at every corner, as predicted (Benches on the schematic, section The
-ls_halved fault).
+and sheet, and reads the worst S11 over 1565 to 1585 MHz against 50 ohm per
+half. It then halves the model inductance of Ls, keeping its resistance, and
+reads the worst S11 again. The fault is caught at a corner only where that
+figure is above the -10 dB of the s11 row. The start point's table of the
+input match gives both figures at every corner, and predicts the fault missed
+at every corner. Nearly half of the 50 ohm comes from the coils' resistance,
+which halving Ls leaves in place. The Ls-halved fault is therefore a listed
+miss (Design review findings, D4). The fault is planted as ls_halved, and the
+match bench misses it at every corner, as predicted (Benches on the
+schematic, section The ls_halved fault).
 
 .. include:: start_point.rst
 
@@ -472,3 +452,16 @@ swapped fails that comparison. On the present model, with the corner sheets,
 the start point's worst S11 lies within 2.1 dB of the match bench at every
 corner, and its LO lies 1.1 to 5.6 % above the tuning bench (Benches on the
 schematic, section Figures at every corner).
+
+The two rotation senses are held against ``benches/modes.sp``, an .ac run of
+the whole schematic at its DC point. It drives the I and Q tank pairs with AC
+currents 90 degrees apart, first with the Q pair ahead (the port table's
+sense) and then behind, and reads the frequency where the I pair's admittance
+has no imaginary part and the conductance per side there. ``tests/test_hand.py``
+runs it at tt at VTUNE 0 and 1.2 V. The solver's frequencies must lie within
+8 % of the bench's and its split between the two senses' conductances within
+25 %, which a sense pair of the wrong sign or half the strength would miss. Its
+net conductance of the port table's sense is held within 20 % as a strict
+expected failure: it lies about 0.8 mS per side more negative than the bench's,
+so the solver's loop gain at slow reads high, and its frequencies lie 3 to
+5 % above the bench's. The cause of both is open.

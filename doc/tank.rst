@@ -340,12 +340,10 @@ Sizing
 ~~~~~~
 
 The span table below comes from ``python3 -m eggstack.study``. On the schematic
-the tank covers 1525.25 to 1619.59 MHz at every corner and lscale, with 85 MHz
-to spare at the low end (fast, lscale 0.9) and 110 MHz at the high end (fast,
-lscale 1.1), in the study run of 2026-12-20 at commit 63b363e, where the coil
-takes the TopMetal2 sheet of each corner (Inductor model, section Sheet
-corners). With the typical sheet at every corner, the run of 2026-12-19 at
-commit 03726bc read 86 and 131 MHz.
+the tank covers 1525.25 to 1619.59 MHz at every corner and lscale, with 87 MHz
+to spare at the low end (fast, lscale 0.9) and 104 MHz at the high end (fast,
+lscale 1.1) in the run that the table names, where the coil takes the
+TopMetal2 sheet of each corner (Inductor model, section Sheet corners).
 
 The coil was enlarged from d 170 um to d 220 um for start-up margin, not for
 span. At 0.53 mA per side the testbench pair gives about -2.5 mS of
