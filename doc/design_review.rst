@@ -397,8 +397,8 @@ Reviews of the plan after the first whole schematic
 The first whole schematic missed three binding rows, and scratch probes traced
 them to the switches' ring on the shared LNA drains, the QVCO's two senses and
 the LO's phase modulation by the RF. The plan was changed for each, and two
-further readings of the changed plan, by hand calculation, gave the findings
-below. The fix is what the plan now says.
+further readings of the changed plan, with calculations from the plan alone,
+gave the findings below. The fix is what the plan now says.
 
 .. list-table::
    :header-rows: 1

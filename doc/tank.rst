@@ -424,13 +424,13 @@ frequency, so the rest of the gap is the wiring capacitance and the coil's
 lower Q at the lower frequency.
 
 The tuning study on the extracted netlist (table below) covers the band at
-every corner and lscale, with 53 MHz to spare at the high end (fast, lscale 1.1)
-and 113 MHz at the low end (fast, lscale 0.9). The wiring lowers the whole span
-by 1.5 to 5 %, most at the top, where the fixed capacitance weighs most. The
-least LO peak falls from 0.30 V to 0.25 V (slow, lscale 0.9; both runs with the
-typical sheet at every corner, before the coil took its sheet corners), so the core's
-start-up margin at the bottom of the band is the figure to watch when the real
-core replaces the testbench pair.
+every corner and lscale, with 26 MHz to spare at the high end (fast, lscale 1.1)
+and 115 MHz at the low end (fast, lscale 0.9). The wiring lowers the whole span
+by 2 to 5 %, most at the top, where the fixed capacitance weighs most, so the
+top of the band is the margin that the whole cell's extraction will spend. The
+least LO peak at slow, lscale 0.9, is 0.196 V against 0.251 V on the
+schematic (the two span tables), so the core's start-up margin at the bottom of
+the band is the figure to watch after extraction.
 
 One extracted run costs 590 to 840 CPU seconds, against about 60 for the
 schematic, because the extraction keeps every varactor finger as a device (60
