@@ -59,16 +59,18 @@ def measure(name, command):
         raise EggstackError(command[0], f"not found on PATH (benchmark step {name})") from None
     wall = time.monotonic() - started
     core = children_seconds() - before
-    if process.returncode != 0 and not sim_missed_a_row(command, process):
+    if process.returncode != 0 and not sim_ran_the_bench(command, process):
         raise EggstackError(command[0], f"benchmark step {name!r} failed with exit code {process.returncode}")
     return core, wall
 
 
-def sim_missed_a_row(command, process):
-    """signoff sim exits 1 when a row is missed, which still measures the bench; it then ends as usual."""
+def sim_ran_the_bench(command, process):
+    """signoff sim exits 1 when a row is missed, and when the bench's post step refuses the record that the
+    simulation wrote; the simulation ran to its end in both cases, so the step still measures the bench."""
     lines = process.stdout.strip().splitlines()
     return (command[:2] == ["signoff", "sim"] and process.returncode == 1 and bool(lines)
-            and lines[-1].startswith("Not a sign-off.") and any(" missed " in line for line in lines))
+            and lines[-1].startswith("Not a sign-off.")
+            and any(" missed " in line or "the post of bench" in line for line in lines))
 
 
 def commit():
@@ -87,28 +89,34 @@ def main(argv=None):
     tank = ROOT / "build" / "hand" / "tank.toml"
     tank.write_text((ROOT / "design" / "tank.toml").read_text())
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    # each step's row is appended as soon as it is measured, so a step that fails keeps those before it
+    count = 0
     try:
         name = commit()
-        rows = []
         for step, command in steps(sys.executable):
             if chosen and step.split(",")[0] not in chosen and step not in chosen:
                 continue
             core, wall = measure(step, command)
-            rows.append({"date": date, "commit": name, "cores": os.cpu_count(), "step": step,
-                         "core_seconds": f"{core:.1f}", "wall_seconds": f"{wall:.1f}"})
+            append({"date": date, "commit": name, "cores": os.cpu_count(), "step": step,
+                    "core_seconds": f"{core:.1f}", "wall_seconds": f"{wall:.1f}"})
+            count += 1
             print(f"{step:28s} {core:9.1f} core-s {wall:8.1f} s wall", flush=True)
     except EggstackError as error:
         print(f"eggstack: {error}", file=sys.stderr)
+        print(f"appended {count} rows to {RECORD.relative_to(ROOT)} before the failure", file=sys.stderr)
         return 1
-    RECORD.parent.mkdir(exist_ok=True)
-    new = not RECORD.exists()
-    with open(RECORD, "a", newline="") as stream:
+    print(f"appended {count} rows to {RECORD.relative_to(ROOT)} (run {date}, commit {name})")
+    return 0
+
+
+def append(row, record=RECORD):
+    record.parent.mkdir(exist_ok=True)
+    new = not record.exists()
+    with open(record, "a", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=FIELDS)
         if new:
             writer.writeheader()
-        writer.writerows(rows)
-    print(f"appended {len(rows)} rows to {RECORD.relative_to(ROOT)} (run {date}, commit {name})")
-    return 0
+        writer.writerow(row)
 
 
 if __name__ == "__main__":
