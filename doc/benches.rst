@@ -193,9 +193,10 @@ The ls_halved fault
 
 ``tests/faults/ls_halved.patch`` gives both degeneration coils Ls half their
 inductance and keeps their resistance, and its [[fault]] in
-``signoff/qlmv.toml`` requires the schematic item spec:s11/schematic to fail. The match bench on a patched
-copy (a scratch run of 2026-12-20, folder not kept) reads the figures below,
-beside the start point's prediction.
+``signoff/qlmv.toml`` requires the schematic item spec:s11/schematic to fail.
+The figures below are the match bench's in the faults check of the signoff
+run of CI on a clean clone (2026-12-20 23:19 UTC, commit 254f8d6), beside the
+start point's prediction (Start point (eggstack hand), section Start point).
 
 .. list-table:: Worst S11 with Ls halved (dB)
    :header-rows: 1
@@ -205,27 +206,26 @@ beside the start point's prediction.
      - Ls halved, bench
      - Ls halved, predicted
    * - tt
-     - -24.64
-     - -22.47
-     - -20.0
+     - -22.06
+     - -24.95
+     - -22.0
    * - slow
-     - -16.02
-     - -21.41
-     - -23.6
+     - -15.11
+     - -19.26
+     - -21.3
    * - fast
-     - -21.62
-     - -13.94
-     - -12.6
+     - -26.68
+     - -15.12
+     - -13.3
 
 The fault stays under the -10 dB of the row at every corner, so spec:s11
 misses it, as the start point predicted (Start point (eggstack hand), section
 S11 with Ls halved). Nearly half of the 50 ohm per side comes from the coils'
-resistance, which halving Ls leaves in place, and at slow the smaller Ls even
-moves the match toward the centre of the band. Such a fault is a listed
-miss, and the design is never narrowed to catch it (Design review findings,
-D4). The ``signoff run --only faults`` of 2026-12-20 at commit cdcd9c7
-reports the same: no item of spec:s11/schematic went from pass to fail. The
-miss stands under
+resistance, which halving Ls leaves in place, and at tt and slow the smaller
+Ls even moves the match toward the centre of the band. Such a fault is a
+listed miss, and the design is never narrowed to catch it (Design review
+findings, D4). signoff's faults check reports that no item of
+spec:s11/schematic went from pass to fail, and the miss stands under
 qlmv:faults:ls_halved in ``signoff/pending``.
 
 Run cost
