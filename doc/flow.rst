@@ -73,6 +73,16 @@ extracted cell. The run of ``.ci/run`` on a clean clone on 2026-12-20
 (commit 6948151, 8 cores, same machine) took 18 min 31 s of wall time and
 77 min 10 s of user time, about 4,700 core-seconds, less than that estimate.
 
+The split-drain cell with its sense pairs has eight more transistor
+instances, and its trimmed LO benches cost more. The run of ``.ci/run`` on a
+clean clone with an empty HOME at commit 254f8d6 (2026-12-20, 8 cores, with
+one single-threaded benchmark run beside it) took 29 min 42 s of wall time and
+126 min 55 s of user and system time, about 7,600 core-seconds, so a 2-core
+machine of that speed would need more than the hour. Cutting the spec runs to
+fit the hour is the next step.
+The benchmark rows of the changed benches are in ``runs/benchmark.csv``
+(run of 2026-12-20 23:05 UTC, commit 6e71d31).
+
 Sign-off
 --------
 
@@ -94,13 +104,15 @@ The conversion bench gives supply_current, gain_i, gain_q and phase_error at
 every corner and phase_error_mismatch in 10 mismatch samples at tt, the
 two-tone bench iip3_i and iip3_q, and the compression bench the stretch row
 p1db (LO benches on the schematic). ``doc/spec_table.rst`` holds every row at
-each corner from the signoff run of CI on a clean clone (2026-12-20 11:55 UTC,
-commit 6948151). The op bench is listed too, but no row
+each corner from the signoff run of CI on a clean clone (2026-12-20 23:19 UTC,
+commit 254f8d6), and ``doc/bench_figures.rst`` every figure of its runs. The op
+bench is listed too, but no row
 uses it, so signoff does not run it. After signoff run, ``make test`` runs the
 checks on its figures (``pytest -m after_signoff``): every LO row must have a
-figure at every corner and ten distinct mismatch samples, and two listed
-misses compare the IIP3 with P1dB + 9.64 dB and the gain with the start
-point.
+figure at every corner (the IIP3 rows are listed misses, because the two-tone
+bench refuses its records), there must be ten distinct mismatch samples, every
+phase figure must show the port table's rotation sense, and two listed misses
+compare the IIP3 with P1dB + 9.64 dB and the gain with the start point.
 
 Two planted faults are run. ``tests/faults/thin_gate_path.patch`` draws the
 tank's varactor gate path as thin as the first layout did, and the faults

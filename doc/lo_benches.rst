@@ -313,72 +313,20 @@ stand open with this reason.
 Figures at every corner
 -----------------------
 
-``doc/spec_table.rst`` gives every row at each corner from the signoff run
-of CI on a clean clone (2026-12-20 11:55 UTC, commit 6948151). The figures of
-these benches are below. They are the same in that run and in the signoff
-run of 2026-12-20 11:01 UTC (commit 653283a), except p1db.
+``doc/spec_table.rst`` gives every row at each corner, and
+``doc/bench_figures.rst`` every figure of these benches at each corner and
+mismatch sample, from the signoff run of CI on a clean clone that each names.
 
-.. list-table:: LO bench figures on the schematic
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - slow
-     - fast
-   * - idd_ma (supply_current)
-     - at most 2.5
-     - 2.354
-     - 2.348
-     - 2.335
-   * - gain_i_db / gain_q_db
-     - at least 25
-     - 17.45 / 17.48
-     - 21.96 / 21.94
-     - 12.62 / 12.62
-   * - phase_error_deg
-     - at most 3
-     - 0.11
-     - 179.76
-     - 0.02
-   * - lo_q_phase_deg (mode)
-     -
-     - +90.0
-     - -90.0
-     - +90.0
-   * - iip3_i_dbm / iip3_q_dbm
-     - at least -32
-     - -33.6 / -33.5
-     - -36.9 / -36.5
-     - -23.6 / -20.3
-   * - p1db_dbm (stretch)
-     - at least -42
-     - -32.3
-     - -39.0
-     - -20.5
-
-The p1db figures are those of the CI run and of a run of the compression
-bench alone (``signoff sim signoff/qlmv.toml compression --schematic`` of
-2026-12-20 11:37 UTC). The signoff run of 11:01 UTC still swept from -54 dBm,
-where the gain at tt had already fallen 0.23 dB, and gave no figure. The gain
-falls gradually from the lowest step on (0.26 dB from -62 to -54 dBm at
-slow), so the small-signal reference is the mean of the first two steps. At
-slow the LO is pulled off at -22 dBm, so that sweep ends at -30 dBm, and P1dB
-lies below it.
-
-The supply current is met at every corner with 0.15 mA to spare. The gain
-misses by 3 to 12 dB; why it falls short of the start point is the subject of
-eggstack design notes (section Conversion gain against the start point). It
-is highest at slow, where the QVCO runs in the other mode. The phase error is
-met at tt and fast and reads 179.76 degrees at slow, where the run landed in
-the other mode. The IIP3 figures are step-limited (section Time step).
-
-In the 10 mismatch samples at tt the phase error reads 0.12, 0.27, 0.30,
-0.74, 1.94, 5.25 and 8.32 degrees in the seven samples that landed in the
-port table's mode, and 177.6 to 179.6 degrees in the three that landed in the
-other mode. In the worst in-mode sample (8.32 degrees) the LO itself is only
-2.2 degrees from quadrature, so most of the error comes from the mismatch of
-the two IF paths, whose poles sit near 4.5 MHz, not far above the 3 MHz IF.
+On the split-drain cell with its sense pairs, every corner and every mismatch
+sample leaves its wrong-sense start and settles in the port table's sense, and
+the phase error at the three corners is a fraction of a degree. The conversion
+gain still misses its row at every corner (eggstack design notes, section
+Conversion gain). In the mismatch samples the LO itself leaves quadrature by
+several degrees in some samples (the Q tank against the I tank in the bench
+figures), and the phase error follows; the accuracy under mismatch is open.
+The two-tone bench prints no IIP3 at tt and slow: the RF pushes the LO by more
+than its 100 kHz drift limit, so the post step refuses the record, and
+judging that push as part of the figure is open (plan:check:im3_floor).
 
 IIP3 against compression
 ------------------------
