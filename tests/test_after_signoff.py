@@ -83,8 +83,9 @@ def test_every_phase_figure_is_in_the_port_table_sense(values):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="signoff gets no IIP3 figure from the split-drain cell, because the two-tone bench's "
-                          "drift limit refuses its records at tt and slow; the fast run's post step read -35.2 dBm, "
-                          "below its P1dB of -34.7 dBm rather than 9.64 dB above it")
+                          "drift limit refuses its records at tt and slow; in the signoff run of CI at commit "
+                          "254f8d6 the fast run's post step read -35.5 dBm, below its P1dB of -35.0 dBm rather "
+                          "than 9.64 dB above it")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_iip3_lies_near_p1db_plus_9_64_db(values, corner):
     try:
