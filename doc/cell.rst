@@ -98,9 +98,9 @@ Split LNA drains
 Each LNA device is split into an I half and a Q half with common gate and
 source and drains of their own, so the I quad switches the current of the I
 halves (DPI, DNI) and the Q quad that of the Q halves (DPQ, DNQ). Each quad
-still receives half of the LNA's RF current, and the split costs no current,
-input capacitance or noise, because the two halves of a side together are the
-device they replace.
+still receives half of the LNA's RF current, and the split costs no current or
+input capacitance, because the two halves of a side together are the device
+they replace.
 
 The split is there because of the switches. With their gates on the tank DC
 they sit near threshold, each conducts for more than half the LO cycle, and
@@ -123,9 +123,8 @@ scratch runs, not kept), and the noise_figure row, a stretch row, takes that
 figure.
 
 The split also removes a coupling between the quads: the shared drains carried
-a voltage at twice the LO from both quads. That coupling had held the two cores
-in quadrature, and without it the cores lose quadrature at fast. The sense
-pair of section Rotation sense replaces it.
+a voltage at twice the LO from both quads. The sense pairs of section Rotation
+sense hold the two cores in quadrature and in one sense.
 
 Ports
 =====
@@ -208,8 +207,9 @@ The sense pair shares its tank side's current with the core, because both
 have their gates at VBG, their sources on the mixer output and their drains on
 the tank node. At the IF the two carry the channel's IF current together, and a
 sense gate moved by the other channel only moves current between two devices
-that share both drain and source. The GM-QVCO's PMOS coupling devices stay,
-and the sense pair only sets the sense.
+that share both drain and source, so we expect no coupling between the
+channels at the IF through the sense pairs; we have not measured it. The
+GM-QVCO's PMOS coupling devices stay, and the sense pair only sets the sense.
 
 Every trimmed LO bench (conversion, twotone, compression) starts the cell in
 the wrong sense. Until 100 ns two current sources drive the I and Q tank pairs
