@@ -47,6 +47,7 @@ let vbg = v(x1.vbg)
 let vbl = v(x1.vbl)
 let vbt = v(x1.vbt)
 let vcm = v(x1.vcm)
+let viref = v(iref)
 echo "v_tail = $&vtail"
 echo "v_lna_drain = $&vlnad"
 echo "v_mixer_out = $&vmix"
@@ -57,6 +58,7 @@ echo "v_vbg = $&vbg"
 echo "v_vbl = $&vbl"
 echo "v_vbt = $&vbt"
 echo "v_vcm = $&vcm"
+echo "v_iref = $&viref"
 .endc
 * vds - vdsat of every device of the DC column, mV; the least of each group is its margin
 * (the switches are meant to sit in triode, so their margin is negative)

@@ -29,6 +29,7 @@ ROWS = [
     ("v_tail", "tail node", "tail node (V)", 1.0),
     ("v_vbl", "LNA gate bias", "LNA gate bias (V)", 1.0),
     ("v_vbt", "VBT", "VBT (V)", 1.0),
+    ("v_iref", None, "IREF pin (V)", 1.0),
     ("margin_mb_mv", "M_b", "margin M_b (mV)", 1e3),
     ("margin_lna_mv", "LNA pair", "margin LNA pair (mV)", 1e3),
     ("margin_switch_mv", "switches", "margin switches (mV)", 1e3),

@@ -195,11 +195,14 @@ def margins(bench):
 def test_op_bench_prints_every_figure_at_tt(tmp_path):
     figures = ["idd_ma", "if_re_i_min_ohm", "if_re_q_min_ohm"] + margins(OP_BENCH)
     assert len(figures) == 8
-    result = qlmv.run_bench(OP_BENCH, spice.corner("tt"), tmp_path, expect=figures)
-    print({name: result.figures[name] for name in figures})
+    result = qlmv.run_bench(OP_BENCH, spice.corner("tt"), tmp_path, expect=figures + ["v_vbl", "v_iref"])
+    print({name: result.figures[name] for name in figures + ["v_vbl", "v_iref"]})
     assert 2.0 <= result.figures["idd_ma"] <= 2.5
     assert result.figures["if_re_i_min_ohm"] > 0
     assert result.figures["if_re_q_min_ohm"] > 0
+
+    # IREF flows from the pin through the shift rppd into VBL
+    assert result.figures["v_vbl"] < result.figures["v_iref"] < 1.2
 
 
 def test_op_bench_without_a_margin_fails(tmp_path):
