@@ -96,7 +96,8 @@ def fragment(spec, point, results, run):
         f"The bench columns come from ``benches/op.sp`` on ``cells/qlmv.spice`` ({run}), the hand "
         "columns from the start-point solver at the same commit. The IF impedance is the least real part "
         "per side of the differential impedance into IFIP and IFIN, and into IFQP and IFQN, from 1 kHz "
-        "to 30 MHz. The switches are meant to sit in triode, so their margin is negative.",
+        "to 30 MHz. The switches are meant to sit in triode, so their margin is negative. The solver "
+        "predicts no IREF pin voltage, so that row has no hand figures.",
         "",
         table,
         "",
