@@ -156,7 +156,10 @@ Ports
      - Varactor control, 0 to 1.2 V
    * - IREF
      - input
-     - Bias reference, 20 uA sunk into the cell from a reference generator
+     - Bias reference, 20 uA sunk into the cell. The pin sits two gate-source
+       voltages above VSS (DC point table), close to VDD with slow devices, so
+       the generator must hold its 20 uA with its output that near VDD. The
+       tail current follows the current delivered.
    * - VDDS
      - supply
      - Supply of the start-up circuit, tied to VDD in use. It is a port of its

@@ -430,7 +430,10 @@ by 2 to 5 %, most at the top, where the fixed capacitance weighs most, so the
 top of the band is the margin that the whole cell's extraction will spend. The
 least LO peak at slow, lscale 0.9, is 0.196 V against 0.251 V on the
 schematic (the two span tables), so the core's start-up margin at the bottom of
-the band is the figure to watch after extraction.
+the band is the figure to watch after extraction. With the cell's own cores in
+place of the testbench core, the extracted tank does not sustain the LO at
+slow, lscale 0.9, from mid-range VTUNE up, so the tuning row fails there after
+extraction.
 
 One extracted run costs 590 to 840 CPU seconds, against about 60 for the
 schematic, because the extraction keeps every varactor finger as a device (60
