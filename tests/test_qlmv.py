@@ -201,8 +201,14 @@ def test_op_bench_prints_every_figure_at_tt(tmp_path):
     assert result.figures["if_re_i_min_ohm"] > 0
     assert result.figures["if_re_q_min_ohm"] > 0
 
-    # IREF flows from the pin through the shift rppd into VBL
-    assert result.figures["v_vbl"] < result.figures["v_iref"] < 1.2
+    # IREF flows from the pin through the shift rppd XRS1 into VBL; by hand that rppd is the kit's
+    # typical 260 ohm per square over its length plus 35 ohm um at each head
+    width, length = (float(value) for value in re.search(r"^XRS1 IREF VBL VSS rppd w=([\d.]+)u l=([\d.]+)u",
+                                                          NETLIST.read_text(), flags=re.MULTILINE).groups())
+    shift_ohm = 260.0 * length / (width + 0.006) + 2 * 35.0 / width
+    drop = result.figures["v_iref"] - result.figures["v_vbl"]
+    assert drop == pytest.approx(20e-6 * shift_ohm, rel=0.05)
+    assert result.figures["v_iref"] < 1.2
 
 
 def test_op_bench_without_a_margin_fails(tmp_path):
